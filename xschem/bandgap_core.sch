@@ -16,7 +16,6 @@ a third to the run time and stalled a cold operating point} 0 -190 0 0 0.2 0.2 {
 T {rppd units, w 2 um, l 13 um (1.7 kohm);
 R5 16 units, R6a and R6b 132 units each
 (R6/R5 = 8.25 for zero TC), R4 76 units} 560 -190 0 0 0.2 0.2 {}
-T {estimated wire loads} 1100 -690 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -760 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} 40 -730 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -700 0 0 {name=p3 lab=gate}
@@ -78,9 +77,3 @@ C {devices/lab_pin.sym} 920 -50 0 0 {name=l38 lab=r6b_[130:0],vss}
 C {sg13g2_pr/rppd.sym} 1080 -80 0 0 {name=R4[75:0] w=2e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 -110 0 0 {name=l39 lab=vref,r4_[74:0]}
 C {devices/lab_pin.sym} 1080 -50 0 0 {name=l40 lab=r4_[74:0],vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 -600 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l41 lab=vref}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1220 -600 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -630 0 0 {name=l43 lab=gate}
-C {devices/lab_pin.sym} 1220 -570 0 0 {name=l44 lab=vin}
