@@ -7,6 +7,10 @@ import sys
 import numpy as np
 
 
+VREF_BAND = (0.57, 0.63)
+VOUT_BAND = (1.17, 1.23)
+
+
 class MeasureError(Exception):
     pass
 
@@ -123,23 +127,92 @@ def rise_time(time, value, threshold, start):
     return time[k] + share * (time[k + 1] - time[k]) - start
 
 
-def wake(columns, start, pg_threshold, tolerance=0.02, final_window=2e-6):
-    """Enable to VOUT within tolerance of its final value with power-good high; and VOUT's peak."""
+def arrival_time(time, value, final, tolerance, start, band):
+    """Settling time after start, or the run's length after start where the final value
+    lies outside band or the signal is still outside its tolerance at the end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size or np.any(np.diff(time) < 0):
+        raise MeasureError("the waveform is missing or its time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    if not band[0] <= final <= band[1] or abs(value[-1] - final) > tolerance:
+        return time[-1] - start
+    return settle_time(time, value, final, tolerance, start)
+
+
+def final_value(time, value, window):
+    tail = time >= time[-1] - window
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("too few points at the end of the run to take a final value")
+    return float(np.mean(value[tail]))
+
+
+def bandgap_start(columns, start, band=VREF_BAND, tolerance=0.01, final_window=1e-6):
+    """Enable to VREF within tolerance of its final value, the final value and the peak."""
+    time = columns["time"]
+    vref = columns["vref"]
+    final = final_value(time, vref, final_window)
+    settle = arrival_time(time, vref, final, tolerance * final, start, band)
+    peak = float(np.max(vref[time >= start]))
+    return settle, final, peak
+
+
+def wake(columns, start, pg_threshold, band=VOUT_BAND, tolerance=0.02, final_window=2e-6):
+    """Enable to VOUT within tolerance of its final value with power-good high, VOUT's peak
+    and final value. A VOUT that ends outside band, or a PG that ends low, gives the run's
+    length after start."""
     time = columns["time"]
     vout = columns["vout"]
     pg = columns["pg"]
-    tail = time >= time[-1] - final_window
-    if np.count_nonzero(tail) < 2:
-        raise MeasureError("too few points at the end of the run to take VOUT's final value")
-    final = float(np.mean(vout[tail]))
-    t_vout = settle_time(time, vout, final, tolerance * final, start)
-    t_pg = rise_time(time, pg, pg_threshold, start)
+    final = final_value(time, vout, final_window)
+    t_vout = arrival_time(time, vout, final, tolerance * final, start, band)
+    if pg[-1] <= pg_threshold:
+        t_pg = time[-1] - start
+    else:
+        t_pg = rise_time(time, pg, pg_threshold, start)
     return max(t_vout, t_pg), float(np.max(vout)), final
+
+
+def longest_low(time, value, threshold, start):
+    """Longest stretch after start with value at or below threshold; one still open at the
+    end of the run counts to the end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size or np.any(np.diff(time) < 0):
+        raise MeasureError("the waveform is missing or its time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    inside = time >= start
+    time = time[inside]
+    low = value[inside] <= threshold
+    longest = 0.0
+    began = time[0] if low[0] else None
+    for k in range(1, time.size):
+        if low[k] and not low[k - 1]:
+            began = time[k]
+        elif not low[k] and low[k - 1]:
+            longest = max(longest, time[k] - began)
+            began = None
+    if began is not None:
+        longest = max(longest, time[-1] - began)
+    return longest
+
+
+def line_step(columns, start, cmp_threshold):
+    """VOUT's lowest and highest value and the comparator's longest low time after start."""
+    time = columns["time"]
+    vout = columns["vout"]
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    after = time >= start
+    low_time = longest_low(time, columns["cmp"], cmp_threshold, start)
+    return float(np.min(vout[after])), float(np.max(vout[after])), low_time
 
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py loop | wake START_S | bg_start START_S")
+        raise MeasureError("usage: measure.py loop | wake START_S | bg_start START_S | line_step START_S")
     kind = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -161,11 +234,19 @@ def main(argv):
         print(f"vout_peak_v = {peak:.4f}")
     elif kind == "bg_start" and len(argv) == 3:
         columns = read_wrdata(os.path.join(folder, "bg_start.dat"))
-        time, vref = columns["time"], columns["vref"]
-        final = float(np.mean(vref[time >= time[-1] - 1e-6]))
-        settle = settle_time(time, vref, final, 0.01 * final, float(argv[2]))
-        print(f"final vref {final:.5f} V")
+        settle, final, peak = bandgap_start(columns, float(argv[2]))
+        print(f"vref_final_v = {final:.5f}")
+        print(f"vref_peak_v = {peak:.4f}")
         print(f"settle_us = {settle * 1e6:.3f}")
+    elif kind == "line_step" and len(argv) == 3:
+        columns = read_wrdata(os.path.join(folder, "line_step.dat"))
+        vdd_ao = os.environ.get("SIGNOFF_VDD_AO")
+        if vdd_ao is None:
+            raise MeasureError("SIGNOFF_VDD_AO is not set")
+        low, high, low_time = line_step(columns, float(argv[2]), float(vdd_ao) / 2)
+        print(f"vout_min_v = {low:.4f}")
+        print(f"vout_max_v = {high:.4f}")
+        print(f"cmp_low_us = {low_time * 1e6:.3f}")
     else:
         raise MeasureError(f"unknown measurement or wrong arguments: {' '.join(argv[1:])}")
 

@@ -107,11 +107,82 @@ def test_wake_takes_the_later_of_vout_and_pg(t_vout, t_pg):
     assert final == pytest.approx(1.2)
 
 
-def test_wake_refuses_pg_that_ends_low():
+def test_wake_gives_run_length_when_pg_ends_low():
     columns = wake_columns(12e-6, 20e-6)
     columns["pg"] = np.zeros_like(columns["time"])
-    with pytest.raises(measure.MeasureError):
-        measure.wake(columns, 2e-6, 0.6)
+    t_wake, _, _ = measure.wake(columns, 2e-6, 0.6)
+    assert t_wake == pytest.approx(38e-6)
+
+
+@pytest.mark.parametrize("level", [0.0, 3.3])
+def test_wake_of_stuck_output_misses(level):
+    time = np.linspace(0, 40e-6, 40001)
+    columns = {"time": time, "vout": np.full_like(time, level), "pg": np.where(time > 20e-6, 1.2, 0.0)}
+    t_wake, peak, final = measure.wake(columns, 2e-6, 0.6)
+    assert t_wake == pytest.approx(38e-6)
+    assert final == pytest.approx(level)
+    assert peak == pytest.approx(level)
+
+
+def start_up(time, start, final, overshoot, tau):
+    """VREF that rises after start to final with a decaying overshoot."""
+    after = np.clip(time - start, 0, None)
+    value = final * (1 - np.exp(-after / tau)) + overshoot * (after / tau) * np.exp(1 - after / tau)
+    return np.where(time < start, 0.0, value)
+
+
+def test_bandgap_start_of_a_started_reference():
+    time = np.linspace(0, 20e-6, 20001)
+    vref = start_up(time, 1e-6, 0.6, 0.3, 0.5e-6)
+    settle, final, peak = measure.bandgap_start({"time": time, "vref": vref}, 1e-6)
+    expected = time[np.nonzero(np.abs(vref - 0.6) > 0.006)[0][-1] + 1] - 1e-6
+    assert settle == pytest.approx(expected, abs=2e-9)
+    assert 2e-6 < settle < 6e-6
+    assert final == pytest.approx(0.6, abs=1e-6)
+    assert peak == pytest.approx(np.max(vref), abs=1e-9)
+    assert 0.72 < peak < 0.76
+
+
+@pytest.mark.parametrize("level", [0.0, 2.62])
+def test_bandgap_start_of_a_stuck_reference_misses(level):
+    time = np.linspace(0, 20e-6, 20001)
+    columns = {"time": time, "vref": np.where(time < 1e-6, 0.0, level)}
+    settle, final, peak = measure.bandgap_start(columns, 1e-6)
+    assert settle == pytest.approx(19e-6)
+    assert final == pytest.approx(level)
+    assert peak == pytest.approx(level)
+
+
+def test_bandgap_start_still_moving_at_the_end_misses():
+    time = np.linspace(0, 20e-6, 20001)
+    vref = np.where(time < 1e-6, 0.0, 0.62 * (time - 1e-6) / 19e-6)
+    settle, _, _ = measure.bandgap_start({"time": time, "vref": vref}, 1e-6)
+    assert settle == pytest.approx(19e-6)
+
+
+def test_longest_low_takes_the_longer_dip_in_either_order():
+    time = np.linspace(0, 70e-6, 70001)
+    for first, second in [(1e-6, 2.5e-6), (2.5e-6, 1e-6)]:
+        low = ((time >= 32e-6) & (time < 32e-6 + first)) | ((time >= 52e-6) & (time < 52e-6 + second))
+        cmp = np.where(low, 0.0, 1.2)
+        assert measure.longest_low(time, cmp, 0.6, 28e-6) == pytest.approx(2.5e-6, abs=2e-9)
+
+
+def test_longest_low_counts_an_open_dip_to_the_end():
+    time = np.linspace(0, 70e-6, 70001)
+    cmp = np.where(time >= 60e-6, 0.0, 1.2)
+    assert measure.longest_low(time, cmp, 0.6, 28e-6) == pytest.approx(10e-6, abs=2e-9)
+
+
+def test_line_step_figures():
+    time = np.linspace(0, 70e-6, 70001)
+    vout = 1.2 - 0.05 * ((time > 31e-6) & (time < 32e-6)) + 0.04 * ((time > 51e-6) & (time < 52e-6))
+    vout = np.where(time < 20e-6, 0.0, vout)
+    cmp = np.where(time < 20e-6, 0.0, 1.2)
+    low, high, low_time = measure.line_step({"time": time, "vout": vout, "cmp": cmp}, 28e-6, 0.6)
+    assert low == pytest.approx(1.15)
+    assert high == pytest.approx(1.24)
+    assert low_time == 0.0
 
 
 def test_read_wrdata_joins_complex_columns():

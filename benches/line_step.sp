@@ -1,0 +1,27 @@
+line_step: VIN 2.0 to 3.3 V and back with 1 us edges after a full power-up
+.include spice/rotlyn_analog.spice
+.include benches/enables.inc
+.param iload=10m
+
+* the steps span the whole input range at every corner, whatever the corner's own VIN
+vvin vin_src 0 pwl(0 0 0.2u 2.0 30u 2.0 31u 3.3 50u 3.3 51u 2.0)
+rvin vin_src vin 0.1
+vao ao_src 0 pwl(0 0 0.2u {vdd_ao})
+rao ao_src vdd_ao 1
+xen vdd_ao 0 en_bias en_amp en_pass discharge enables ton=1u
+xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
+rload vout 0 {1.2 / iload}
+
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
+.save v(vout) v(cmp)
+.tran 10n 70u
+
+.control
+run
+let vout = v(vout)
+let cmp = v(cmp)
+set wr_singlescale
+set wr_vecnames
+wrdata line_step.dat vout cmp
+.endc
+.end
