@@ -44,7 +44,24 @@ corners: netlist rtl
 	done
 	$(SIM) dc --corner tt --samples 30
 
-layout extract model datasheet:
+# the drawn bandgap core: Magic draws it, a KLayout script adds the layer Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+build/gds/bandgap_core.gds: layout/bandgap_core.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f build/gds/bandgap_core.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_core.tcl </dev/null >build/gds/bandgap_core.magic.log 2>&1
+	@test -s build/gds/bandgap_core.magic.gds || { tail -20 build/gds/bandgap_core.magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py build/gds/bandgap_core.magic.gds $@
+
+layout: netlist build/gds/bandgap_core.gds
+	signoff run signoff/bandgap_core.toml --only drc,lvs
+
+extract: netlist build/gds/bandgap_core.gds
+	$(SIM) dc --corner tt,slow,fast
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 wake: seq-rtl
