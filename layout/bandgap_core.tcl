@@ -86,7 +86,8 @@ for {set j 0} {$j < 20} {incr j} {
             paint_box metal1 [expr {$x - 0.975}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y + 1.25}]
         } else {
             # base to collector, collector up to its cluster's Metal2 comb
-            paint_box metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.53}] [expr {$y + 1.25}]
+            # the strip and the emitter are both wide lines, so they stay 0.22 um apart (M1.e)
+            paint_box metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.57}] [expr {$y + 1.25}]
             paint_box via1 [expr {$x + 0.3}] [expr {$y + 1.03}] [expr {$x + 0.7}] [expr {$y + 1.23}]
             paint_box metal2 [expr {$x + 0.3}] [expr {$y + 1.03}] [expr {$x + 0.7}] [expr {$y + 3.6}]
         }
