@@ -17,6 +17,7 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
+IND = (27, 0)
 
 
 def write_gds(path, shapes, top="bandgap_core", child_shapes=(), child_places=()):
@@ -207,6 +208,11 @@ def test_topmetal2(tmp_path, gap, run, expected):
 
 def test_topmetal2_narrow_lines_are_exempt(tmp_path):
     assert check(tmp_path, lines(TOPMETAL2, 4.8, 4.8, 4.0, 55)) == []
+
+
+def test_inductor_turns_are_no_wide_lines(tmp_path):
+    shapes = lines(TOPMETAL2, 5.5, 3, 4.9, 55) + [(IND, (-1, -1, 56, 6))]
+    assert check(tmp_path, shapes) == []
 
 
 def test_placed_cells_are_flattened(tmp_path):
