@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rotlyn.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist rtl seq-rtl typical corners layout extract model wake datasheet pytest test clean
+.PHONY: all netlist rtl seq-rtl typical corners layout extract crossings model wake datasheet pytest test clean
 
 all: netlist rtl
 
@@ -71,7 +71,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the test command of the README, which CI runs
-test: netlist rtl pytest
+test: netlist rtl build/gds/bandgap_core.gds pytest
 	@echo "signoff/pending:"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 

@@ -14,10 +14,6 @@ xstartup vin vss bias_on bias_on_b gate vcasp ib_bga ib_ea ib_pg run startup_bia
 xcore vin vss gate vcasp na nb vref bandgap_core
 xbgamp vin vss na nb gate ib_bga bias_on bias_on_b bandgap_amp
 
-* routes of vref and the mirror gate between the blocks, estimated until the top is drawn
-xwire_vref vref vss cparasitic C=50f
-xwire_gate gate vin cparasitic C=50f
-
 * regulation loop
 xea vin vss fb_ea vref vout pgate ib_ea amp_on amp_on_b pass_on pass_on_b error_amp
 xpass vin vss pgate vout fb pgtap pass_on pass_on_b discharge pass_stage
