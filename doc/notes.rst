@@ -116,6 +116,28 @@ Failed measures reported as figures
    quiescent, vin_last, loop, psrr and bg_mismatch now set a flag from a positive test
    and print only when the flag is set.
 
+Drawn core
+----------
+
+Wide Metal1 lines beside the npn emitters
+   The base-to-collector strip of each npn13G2 unit was 0.395 um wide and ran
+   0.18 um from the kit cell's 0.7 um emitter metal over 1.555 um. Both are wide
+   lines, so M1.e asks for 0.22 um, and layout/rules.py counted 324 breaks (one per
+   active unit). The strip is now 0.355 um wide and stops 0.22 um from the emitter.
+
+The kit's DRC deck passed those 324 breaks
+   The deck checks a Metal1 shape against the wide part of its neighbour, and where
+   both shapes are wide their own edges hide the pair. A small test layout showed it:
+   0.5 um beside 0.2 um at 0.18 um was flagged, 0.5 um beside 0.5 um at 0.18 um was
+   not. The project's rule script checks wide against wide on its own, which is why
+   it stays in CI beside the signoff DRC.
+
+Latch-up reach measured too slowly
+   Growing the tie pattern by the 20 um LU.b reach took about 15 s for each N+ piece.
+   A hole in the tie pattern whose bounding box is at most 40 um on a side lies
+   wholly within reach of its own edge, so such holes are filled first, which keeps
+   the result exact and the run under a second.
+
 Always-on side
 --------------
 
