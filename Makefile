@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rotlyn.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist rtl seq-rtl typical corners layout extract model wake datasheet pytest test clean
+.PHONY: all netlist rtl seq-rtl typical corners crossings layout extract model wake datasheet pytest test clean
 
 all: netlist rtl
 
@@ -43,6 +43,10 @@ corners: netlist rtl
 	  for bench in dc loop step wake bg_start; do $(SIM) $$bench --corner $$corner || exit 1; done; \
 	done
 	$(SIM) dc --corner tt --samples 30
+
+# five PVT crossings outside the locked corners, two runs at once; not part of test
+crossings: netlist rtl build/gds/bandgap_core.gds
+	python3 scripts/crossings.py -j 2
 
 # the drawn bandgap core: Magic draws it, a KLayout script adds the layer Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
