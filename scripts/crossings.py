@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import datetime
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -26,6 +27,9 @@ RUNS = [
     ("bg_loop", {}),
 ]
 
+# line_step steps VIN from 2.0 to 3.3 V and back on its own, so the corner's VIN is not set
+OWN_VIN = {"line_step"}
+
 
 def own_corners(config):
     with open(config, "rb") as handle:
@@ -39,7 +43,9 @@ def run_name(bench, params):
 def simulate(corner, vdd, bench, params):
     folder = OUT / corner / run_name(bench, params)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
-               "--samples", "0", "--out", str(folder), "--at", f"vdd={vdd}"]
+               "--samples", "0", "--out", str(folder)]
+    if bench not in OWN_VIN:
+        command += ["--at", f"vdd={vdd}"]
     for key, value in params.items():
         command += ["--at", f"{key}={value}"]
 
@@ -54,7 +60,6 @@ def simulate(corner, vdd, bench, params):
         code = subprocess.call(command, stdout=handle, stderr=subprocess.STDOUT)
         ended = datetime.datetime.now(datetime.timezone.utc)
         handle.write(f"ended {ended:%Y-%m-%d %H:%M:%S} UTC, exit {code}\n")
-    return corner, bench, params, folder, code
 
 
 def figures(log):
@@ -79,18 +84,31 @@ def main():
               for corner, vdd in corners.items() if not args.corner or corner in args.corner]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = list(pool.map(lambda job: simulate(*job), chosen))
+        list(pool.map(lambda job: simulate(*job), chosen))
 
+    # the summary covers every log in the run folder, earlier calls included
     failed = 0
     summary = []
-    for corner, bench, params, folder, code in results:
-        printed, rows, errors = figures(folder.with_suffix(".log"))
-        state = "ran" if code == 0 else f"FAILED (exit {code})"
-        failed += code != 0
-        summary.append(f"{corner} {run_name(bench, params)}: {state}, log {folder.with_suffix('.log')}")
-        summary += ["  " + line for line in printed + rows + errors]
+    for bench, params in RUNS:
+        for corner in corners:
+            log = OUT / corner / (run_name(bench, params) + ".log")
+            if not log.exists():
+                summary.append(f"{corner} {run_name(bench, params)}: not run")
+                failed += 1
+                continue
+            printed, rows, errors = figures(log)
+            ended = [line for line in log.read_text().splitlines() if line.startswith("ended ")]
+            code = re.search(r"exit (-?\d+)$", ended[-1]) if ended else None
+            code = int(code.group(1)) if code else None
+            if code is None:
+                state = "ended, exit status not recorded" if ended else "unfinished"
+            else:
+                state = "ran" if code == 0 else f"FAILED (exit {code})"
+            failed += code != 0
+            summary.append(f"{corner} {run_name(bench, params)}: {state}, log {log}")
+            summary += ["  " + line for line in printed + rows + errors]
 
-    text = "\n".join(summary) + f"\n{failed} of {len(results)} runs failed\n"
+    text = "\n".join(summary) + f"\n{failed} of {len(corners) * len(RUNS)} runs failed or were not run\n"
     (OUT / "summary.txt").write_text(text)
     sys.stdout.write(text)
     return 1 if failed else 0
