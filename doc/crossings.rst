@@ -62,7 +62,7 @@ Running
 ``scripts/crossings.py``. Each bench at each corner is one ``signoff sim`` call on
 one core, and two calls run at once:
 
-.. code-block:: none
+::
 
    signoff sim crossings/rotlyn_crossings.toml BENCH --corner CORNER -j 1 --samples 0 \
      --out build/signoff/cross/CORNER/RUN --at vdd=VIN [--at PARAMETER=VALUE]
@@ -504,7 +504,7 @@ run folder, at ss_85c_2v0. The wake-up was run at no load only and line_step at
 stopped, the remaining runs were made by the same script with its filters, one run
 at a time:
 
-.. code-block:: none
+::
 
    python3 scripts/crossings.py -j 1 --bench bg_loop --corner ff_m20c_3v3
    python3 scripts/crossings.py -j 1 --bench bg_loop --corner ff_85c_2v0 \
