@@ -44,6 +44,10 @@ corners: netlist rtl
 	done
 	$(SIM) dc --corner tt --samples 30
 
+# five PVT crossings outside the locked corners, two runs at once; not part of test
+crossings: netlist rtl build/extracted/bandgap_core.sim.spice
+	python3 scripts/crossings.py -j 2
+
 # the drawn bandgap core: Magic draws it, a KLayout script adds the layer Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -55,10 +59,16 @@ build/gds/bandgap_core.gds: layout/bandgap_core.tcl layout/extblock.py
 	@test -s build/gds/bandgap_core.magic.gds || { tail -20 build/gds/bandgap_core.magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py build/gds/bandgap_core.magic.gds $@
 
+# Magic's extraction drops the schematic's selft=0 on the npn units, and the dummy units,
+# with every terminal on vss, then stop the solver with NaN at ss, -20 C and 3.3 V
+build/extracted/bandgap_core.sim.spice: build/gds/bandgap_core.gds layout/sim_netlist.py $(NETLISTS)
+	signoff extract signoff/bandgap_core.toml bandgap_core
+	python3 layout/sim_netlist.py build/extracted/bandgap_core.spice $@
+
 layout: netlist build/gds/bandgap_core.gds
 	signoff run signoff/bandgap_core.toml --only drc,lvs
 
-extract: netlist build/gds/bandgap_core.gds
+extract: netlist build/extracted/bandgap_core.sim.spice
 	$(SIM) dc --corner tt,slow,fast
 
 model datasheet:
@@ -71,7 +81,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the test command of the README, which CI runs
-test: netlist rtl build/gds/bandgap_core.gds pytest
+test: netlist rtl build/extracted/bandgap_core.sim.spice pytest
 	@echo "signoff/pending:"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 

@@ -116,8 +116,9 @@ every configuration in `signoff/`):
 |---|---|---|
 | `make typical` | whole LDO in ngspice: DC, load step, wake-up | built |
 | `make corners` | PVT corners and fixed-seed mismatch | built (the loop bench cannot run at fast yet) |
-| `make layout` | Magic Tcl draws the bandgap core, DRC and LVS | not built yet, exits non-zero |
-| `make extract` | extracted core back in the whole regulator | not built yet, exits non-zero |
+| `make layout` | Magic Tcl draws the bandgap core, then DRC and LVS through signoff | built |
+| `make extract` | whole-regulator dc with the extracted core at tt, slow and fast | built |
+| `make crossings` | the shortest benches at five crossed corners, outside CI | built |
 | `make model` | Verilog-A model via OpenVAF, fitted from block runs | not built yet, exits non-zero |
 | `make wake` | sequencer bench, Icarus reset test, OpenROAD flow | not built yet, exits non-zero after the RTL cases (`make seq-rtl`) |
 | `make datasheet` | datasheet and its plots | not built yet, exits non-zero |
