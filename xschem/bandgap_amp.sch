@@ -11,9 +11,8 @@ T {tail 3 uA from the 1 uA bias} 360 -780 0 0 0.2 0.2 {}
 T {input pair: 1500 um2 each in weak inversion at 1.5 uA,
 0.13 mV offset sigma; body on VIN keeps the tail node
 light, so the amplifier wakes within the start-up} 360 -600 0 0 0.2 0.2 {}
-T {folding resistors (260 kohm) replace current sinks,
-so there is no bias line to charge at enable;
-0.06% match adds only 0.05 mV} 360 -380 0 0 0.2 0.2 {}
+T {folding resistors (260 kohm) carry the fold at start-up,
+before the sink line has charged; 0.06% match adds only 0.05 mV} 360 -380 0 0 0.2 0.2 {}
 T {cascode gates on the tail node, 90 um2 so that
 their Vgs mismatch across R1 and R2 stays near 0.1 mV} 720 -380 0 0 0.2 0.2 {}
 T {load mirror 0.4 to 0.7 uA a side; kept small so that
@@ -98,3 +97,35 @@ C {devices/lab_pin.sym} 560 -610 0 0 {name=l52 lab=rx_[11:0],nax}
 T {R3: 13 core resistor units (22 kohm) in series with the na input, so that
 the gate-to-VIN capacitance of the input pair injects VIN ripple into equal
 impedances on both sides (Q1 side 12 kohm plus R3, Q2 side R5 plus 13 kohm)} 560 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -720 0 0 {name=M12 l=8u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -750 0 0 {name=l55 lab=vin}
+C {devices/lab_pin.sym} 1400 -720 0 0 {name=l56 lab=ib}
+C {devices/lab_pin.sym} 1440 -690 0 0 {name=l57 lab=ns}
+C {devices/lab_pin.sym} 1440 -720 0 0 {name=l58 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -440 0 0 {name=M13 l=40u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -470 0 0 {name=l59 lab=ns}
+C {devices/lab_pin.sym} 1400 -440 0 0 {name=l60 lab=ns}
+C {devices/lab_pin.sym} 1440 -410 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1440 -440 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -440 0 0 {name=M14 l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -470 0 0 {name=l63 lab=fa}
+C {devices/lab_pin.sym} 1520 -440 0 0 {name=l64 lab=ns}
+C {devices/lab_pin.sym} 1560 -410 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1560 -440 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -440 0 0 {name=M15 l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -470 0 0 {name=l67 lab=fb}
+C {devices/lab_pin.sym} 1640 -440 0 0 {name=l68 lab=ns}
+C {devices/lab_pin.sym} 1680 -410 0 0 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 1680 -440 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -440 0 0 {name=M16 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -470 0 0 {name=l71 lab=ns}
+C {devices/lab_pin.sym} 1760 -440 0 0 {name=l72 lab=en_b}
+C {devices/lab_pin.sym} 1800 -410 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1800 -440 0 0 {name=l74 lab=vss}
+T {fold sinks, each half the tail: M12 copies the tail into M13.
+With the tail scaled from the reference current, the resistors alone
+could not carry a large tail, and both cascodes cut off with the
+mirror gate left floating low. Each side now sinks at least the
+current the pair can send into it} 1420 -620 0 0 0.2 0.2 {}
+T {40 um long for matching, 1.5 uA each} 1540 -380 0 0 0.2 0.2 {}
+T {off while en is low} 1760 -380 0 0 0.2 0.2 {}

@@ -14,12 +14,14 @@ T {release detector: 2 uA copy into R1 (620 kohm, same rppd
 as the core, so the final voltage tracks VREF). M14 sits near
 its zero-temperature-coefficient bias and pulls det down once
 the branch current passes 72% (fast) to 84% (slow) of its final value} 200 -500 0 0 0.2 0.2 {}
-T {kick = en and not released; run = released for
-about 2.5 us, so that en_pass waits for VREF to settle} 860 -500 0 0 0.2 0.2 {}
+T {kick = en and not released. run rises about 2 us after release
+and then holds until en falls (M33 to M35), so a line step that sags
+VREF never drops en_pass; the injection itself stays armed} 860 -500 0 0 0.2 0.2 {}
 T {injection: kick pulls the mirror gate down through M25 and R2,
 and vcasp through R3 so that the cascodes conduct at once.
 M27 and M28 hold the gate of M25 at two Vgs, so the injection
-is near Vgs/R2 at any VIN; all of it is off once released} 860 -220 0 0 0.2 0.2 {}
+is near Vgs/R2 at any VIN; all of it is off once released. R2 at 1 Mohm keeps the gate's slew
+near 0.3 V/us, so the detector's lag carries VREF less far} 860 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -1000 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} 40 -970 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -940 0 0 {name=p3 lab=en}
@@ -94,7 +96,7 @@ C {sg13g2_pr/rppd.sym} 260 -290 0 0 {name=R1 w=0.5e-6 l=1200e-6 model=rppd body=
 C {devices/lab_pin.sym} 260 -320 0 0 {name=l49 lab=s}
 C {devices/lab_pin.sym} 260 -260 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M13 l=14u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -430 0 0 {name=l51 lab=vin}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l51 lab=m13s}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l52 lab=gate}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l53 lab=det}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l54 lab=vin}
@@ -158,7 +160,7 @@ C {devices/lab_pin.sym} 900 -150 0 0 {name=l99 lab=gate}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l100 lab=kg}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l101 lab=ri}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 -30 0 0 {name=R2 w=0.5e-6 l=340e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -30 0 0 {name=R2 w=0.5e-6 l=2000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -60 0 0 {name=l103 lab=ri}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -120 0 0 {name=M26 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -190,7 +192,7 @@ C {devices/lab_pin.sym} 1220 -260 0 0 {name=l203 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -160 0 0 {name=M30 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -190 0 0 {name=l204 lab=delay}
 C {devices/lab_pin.sym} 1180 -160 0 0 {name=l205 lab=det}
-C {devices/lab_pin.sym} 1220 -130 0 0 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l206 lab=rs}
 C {devices/lab_pin.sym} 1220 -160 0 0 {name=l207 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1320 -200 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 0 {name=l208 lab=delay}
@@ -199,3 +201,39 @@ T {run delay: M29 copies about 0.25 uA of the branch
 current into C1 (0.5 pF) once released, and M30
 empties it while det is high. VREF overshoots for
 1 to 2 us after release, and en_pass must not follow it} 1380 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -530 0 0 {name=l210 lab=vin}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l211 lab=detn}
+C {devices/lab_pin.sym} 420 -470 0 0 {name=l212 lab=m13s}
+C {devices/lab_pin.sym} 420 -500 0 0 {name=l213 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -400 0 0 {name=M31 l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 -430 0 0 {name=l214 lab=vin}
+C {devices/lab_pin.sym} 540 -400 0 0 {name=l215 lab=en_b}
+C {devices/lab_pin.sym} 580 -370 0 0 {name=l216 lab=pu}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l217 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M34 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -90 0 0 {name=l218 lab=rs}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l219 lab=runb}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1220 -60 0 0 {name=l221 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -120 0 0 {name=M33 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -150 0 0 {name=l222 lab=vin}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=l223 lab=runb}
+C {devices/lab_pin.sym} 1460 -90 0 0 {name=l224 lab=delay}
+C {devices/lab_pin.sym} 1460 -120 0 0 {name=l225 lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -20 0 0 {name=M35 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -50 0 0 {name=l226 lab=delay}
+C {devices/lab_pin.sym} 1420 -20 0 0 {name=l227 lab=en_b}
+C {devices/lab_pin.sym} 1460 10 0 0 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 1460 -20 0 0 {name=l229 lab=vss}
+T {hysteresis: M32 drops M13 out once released, so only the leakage
+of M31 holds det up and the injection re-arms near half the current} 380 -560 0 0 0.2 0.2 {}
+T {M31 and M36: a pull-up of 15 to 70 nA, small against M13 near release,
+so that det rises in the zero-current state, where M13 and M14
+are both off and leakage alone would leave det at mid-rail} 560 -460 0 0 0.2 0.2 {}
+T {run latch; M33 weak against the M35 reset} 1420 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -320 0 0 {name=M36 l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 -350 0 0 {name=l232 lab=pu}
+C {devices/lab_pin.sym} 540 -320 0 0 {name=l233 lab=en_b}
+C {devices/lab_pin.sym} 580 -290 0 0 {name=l234 lab=det}
+C {devices/lab_pin.sym} 580 -320 0 0 {name=l235 lab=vin}
