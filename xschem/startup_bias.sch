@@ -20,8 +20,8 @@ VREF never drops en_pass; the injection itself stays armed} 860 -500 0 0 0.2 0.2
 T {injection: kick pulls the mirror gate down through M25 and R2,
 and vcasp through R3 so that the cascodes conduct at once.
 M27 and M28 hold the gate of M25 at two Vgs, so the injection
-is near Vgs/R2 at any VIN; all of it is off once released. R2 at 1 Mohm keeps the gate's slew
-near 0.3 V/us, so the detector's lag carries VREF less far} 860 -220 0 0 0.2 0.2 {}
+is near Vgs/R2 at any VIN; all of it is off once released. R2 (520 kohm) slows the gate to about
+0.5 V/us, so the detector's lag carries VREF less far} 860 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -1000 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} 40 -970 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -940 0 0 {name=p3 lab=en}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 900 -150 0 0 {name=l99 lab=gate}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l100 lab=kg}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l101 lab=ri}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 -30 0 0 {name=R2 w=0.5e-6 l=2000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -30 0 0 {name=R2 w=0.5e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -60 0 0 {name=l103 lab=ri}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -120 0 0 {name=M26 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
