@@ -8,9 +8,13 @@ T {folded-cascode bandgap amplifier, output on the mirror gate} 0 -900 0 0 0.5 0
 T {the gate is the only high-impedance node and is loaded by the mirror and C1 towards VIN,
 so it follows VIN ripple} 0 -860 0 0 0.25 0.25 {}
 T {tail 3 uA from the 1 uA bias} 360 -780 0 0 0.2 0.2 {}
+T {M17: a floor of 0.7 to 2.8 uA, so the heavy tail node
+charges before the reference current exists} 1880 -780 0 0 0.2 0.2 {}
 T {input pair: 1500 um2 each in weak inversion at 1.5 uA,
-0.13 mV offset sigma; body on VIN keeps the tail node
-light, so the amplifier wakes within the start-up} 360 -600 0 0 0.2 0.2 {}
+0.13 mV offset sigma. Body on the tail: with the body on VIN,
+a 1 us VIN step drew about 2 uA through each gate-to-well
+capacitance out of na and nb, and the drop across R3 turned
+the amplifier the wrong way (VREF sagged to 0.32 V at tt)} 360 -600 0 0 0.2 0.2 {}
 T {folding resistors (260 kohm) carry the fold at start-up,
 before the sink line has charged; 0.06% match adds only 0.05 mV} 360 -380 0 0 0.2 0.2 {}
 T {cascode gates on the tail node, 90 um2 so that
@@ -41,12 +45,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 240 -520 0 0 {name=M3 l=5u w=300u ng=12 m=1 model
 C {devices/lab_pin.sym} 260 -550 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 220 -520 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 260 -490 0 0 {name=l11 lab=fa}
-C {devices/lab_pin.sym} 260 -520 0 0 {name=l12 lab=vin}
+C {devices/lab_pin.sym} 260 -520 0 0 {name=l12 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -520 0 0 {name=M4 l=5u w=300u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -550 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 380 -520 0 0 {name=l14 lab=nax}
 C {devices/lab_pin.sym} 420 -490 0 0 {name=l15 lab=fb}
-C {devices/lab_pin.sym} 420 -520 0 0 {name=l16 lab=vin}
+C {devices/lab_pin.sym} 420 -520 0 0 {name=l16 lab=tail}
 C {sg13g2_pr/rppd.sym} 260 -280 0 0 {name=R1 w=1e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 -310 0 0 {name=l17 lab=fa}
 C {devices/lab_pin.sym} 260 -250 0 0 {name=l18 lab=vss}
@@ -129,3 +133,8 @@ mirror gate left floating low. Each side now sinks at least the
 current the pair can send into it} 1420 -620 0 0 0.2 0.2 {}
 T {40 um long for matching, 1.5 uA each} 1540 -380 0 0 0.2 0.2 {}
 T {off while en is low} 1760 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -720 0 0 {name=M17 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -750 0 0 {name=l75 lab=vin}
+C {devices/lab_pin.sym} 1880 -720 0 0 {name=l76 lab=en_b}
+C {devices/lab_pin.sym} 1920 -690 0 0 {name=l77 lab=tail}
+C {devices/lab_pin.sym} 1920 -720 0 0 {name=l78 lab=vin}

@@ -237,3 +237,8 @@ C {devices/lab_pin.sym} 580 -350 0 0 {name=l232 lab=pu}
 C {devices/lab_pin.sym} 540 -320 0 0 {name=l233 lab=en_b}
 C {devices/lab_pin.sym} 580 -290 0 0 {name=l234 lab=det}
 C {devices/lab_pin.sym} 580 -320 0 0 {name=l235 lab=vin}
+C {sg13g2_pr/cap_cmim.sym} 700 -400 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -430 0 0 {name=l236 lab=vin}
+C {devices/lab_pin.sym} 700 -370 0 0 {name=l237 lab=det}
+T {C3 (0.1 pF) to VIN: det is a few fF otherwise, and the enable edge
+and the gate's fall through M13 pulled it low before any current flowed} 700 -520 0 0 0.2 0.2 {}
