@@ -90,11 +90,6 @@ C {devices/lab_pin.sym} 1200 -750 0 0 {name=l43 lab=vin}
 C {devices/lab_pin.sym} 1160 -720 0 0 {name=l44 lab=en}
 C {devices/lab_pin.sym} 1200 -690 0 0 {name=l45 lab=p7}
 C {devices/lab_pin.sym} 1200 -720 0 0 {name=l46 lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -720 0 0 {name=M11 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -750 0 0 {name=l47 lab=tail}
-C {devices/lab_pin.sym} 1280 -720 0 0 {name=l48 lab=en_b}
-C {devices/lab_pin.sym} 1320 -690 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 1320 -720 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/rppd.sym} 560 -640 0 0 {name=R3[12:0] w=2e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 560 -670 0 0 {name=l51 lab=na,rx_[11:0]}
 C {devices/lab_pin.sym} 560 -610 0 0 {name=l52 lab=rx_[11:0],nax}
@@ -138,3 +133,6 @@ C {devices/lab_pin.sym} 1920 -750 0 0 {name=l75 lab=vin}
 C {devices/lab_pin.sym} 1880 -720 0 0 {name=l76 lab=en_b}
 C {devices/lab_pin.sym} 1920 -690 0 0 {name=l77 lab=tail}
 C {devices/lab_pin.sym} 1920 -720 0 0 {name=l78 lab=vin}
+T {the tail is left to float while en is low: held at ground with the
+pair's body on it, its release kicked na and nb at enable and stopped
+the simulator at slow (timestep too small in a Q2 unit)} 1300 -800 0 0 0.2 0.2 {}
