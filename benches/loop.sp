@@ -24,8 +24,10 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 vprobe fb_ea fb dc 0 ac {vac}
 iprobe 0 fb dc 0 ac {iac}
 
-* a first guess for the solver; the checks below prove where it landed
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fb_ea)=0.6 v(xdut.vref)=0.6
+* a first guess for the solver, the reference's branch nodes and mirror gate among it
+* (without them the op at ff, -20 C and 10 mA fails); the checks below prove where it landed
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fb_ea)=0.6 v(xdut.vref)=0.6 v(xdut.na)=0.66 v(xdut.nb)=0.66
++ v(xdut.gate)={vdd-1.12}
 
 * the whole regulator's operating point converges only with a shunt on every node;
 * 1 Tohm draws at most 3.3 pA
