@@ -96,14 +96,65 @@ VREF overshoot reached VOUT when VIN came last
    release: M29 charges the 0.5 pF C1 from a 0.25 uA copy of the branch current, and
    M30 empties it while the detector reads low. vin_last now peaks at 1.206 V.
 
-Open: a second operating point at fast
-   At fast (ff, 85 C, VIN 3.3 V) every operating-point solution of the whole regulator
-   that was tried, from ngspice's own stepping and from node sets taken from a settled
-   start-up transient, lands in a state with VREF at 2.62 V, vcasp at 0.26 V and the
-   mirror fully on. The start-up transients never enter it. Whether this state is
-   stable, and so reachable from a large disturbance, has not been shown yet. Until it
-   is, the loop bench cannot measure the phase margin at fast, and that row stays in
-   signoff/pending.
+Second operating point: a dead amplifier
+   At fast the whole regulator's operating point had VREF at 2.62 V (2.81 V at -20 C)
+   and VOUT at VIN, and bg_single_state showed that the reference rests there. The tail
+   was scaled from the reference current, and in the high-current state it exceeded
+   both folding-resistor currents and cut off both NMOS cascodes, so nothing pulled the
+   mirror gate back up. Fold sinks (M12 to M16) now take half of the tail on each side,
+   so both cascodes can never be cut off together, and both starting states end at
+   0.598 V at fast.
+
+Zero-current rest at fast and -20 C
+   With M13 and M14 both off, det settled at 0.69 V and kick never rose, so the
+   reference stayed at 0 V with en_bias high. A leakage-sized pull-up was too weak in
+   the cold, and a 66 to 280 nA pull-up moved the release above the final current (peak
+   1.08 V at tt). Two 0.5u/400u devices in series (M31, M36, 15 to 70 nA) hold det up
+   without moving the release.
+
+Output collapse on a line step
+   With the input pair's body on VIN, a 1 us VIN step pulled about 2 uA out of na and
+   nb through the well capacitance. The drop across R3 turned the amplifier the wrong
+   way, VREF fell to 0.32 V at tt, the detector fired and run fell. The pair's body is
+   now on the tail, which holds VREF at 0.587 to 0.613 V through the step, and run holds
+   until en falls (M33 to M35) while the injection stays armed below about half the
+   final current (M32).
+
+Start-up stalled after the body change
+   With the body on the tail, the tail started at 0 V with no current and the amplifier
+   could not start, so a floor device (M17, 1u/40u) keeps a little tail current. det, a
+   node of a few fF, was then pulled to -0.5 V by the enable edge and by the mirror
+   gate's fall through M13, and the start-up released with no current. C3 (0.1 pF from
+   det to VIN) holds det.
+
+Timestep too small at the enable edge
+   dc at slow, 10 mA and VIN 3.3 V stopped at the enable edge in a Q2 unit when the tail
+   switch released with the pair's body on the tail. The tail now floats while the
+   amplifier is disabled, and the switch is gone.
+
+Second and third two-stage attempts
+   A two-stage amplifier with a PMOS diode on the mirror gate took about 190% of the
+   final current from the injection, and after release the diode lowered the current
+   faster than the first stage could rise from ground, so the start-up fired again and
+   again (VREF 0.27 to 0.85 V at tt). Injecting into the first stage's output with RC
+   compensation oscillated between 0.25 and 2.0 V at fast, because a dominant pole
+   there needs several pF against the diode pole near 0.4 MHz, and slewing it takes
+   microseconds. With the first attempt above, these are the three recorded attempts,
+   and the single folded-cascode stage stays, listed in signoff/pending.
+
+Extracted dummy units stopped the solver
+   Magic's extraction of the drawn core carries no selft=0, which the schematic sets on
+   every npn13G2 unit, so every unit came back with self-heating. At ss MOS with bcs
+   passives, -20 C, VIN 3.3 V and 10 mA the loop's operating point went to NaN in one
+   of the 76 dummy units, whose terminals are all on vss. The simulated netlist is now
+   Magic's extraction with selft=0 on every unit (layout/sim_netlist.py), and that
+   crossing gives 80.4 deg and 30.0 dB.
+
+Extracted core and the solver
+   The extracted core's coupling capacitances made a whole-regulator dc run about
+   1.4 times slower with the default sparse solver, with the same number of timepoints
+   and iterations. With KLU it runs at the schematic's speed, so the transient benches
+   select KLU.
 
 Transient convergence at en_amp
    One mismatch sample of dc at tt stopped with "timestep too small" in a Q1 unit just
