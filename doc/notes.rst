@@ -147,8 +147,9 @@ Extracted dummy units stopped the solver
    every npn13G2 unit, so every unit came back with self-heating. At ss MOS with bcs
    passives, -20 C, VIN 3.3 V and 10 mA the loop's operating point went to NaN in one
    of the 76 dummy units, whose terminals are all on vss. The simulated netlist is now
-   Magic's extraction with selft=0 on every unit (layout/sim_netlist.py), and that
-   crossing gives 80.4 deg and 30.0 dB.
+   Magic's extraction with selft=0 on every unit (layout/sim_netlist.py). The same
+   loop run then gave 80.4 deg and 30.0 dB (``signoff sim`` of loop at that crossing on
+   commit 78ae8f9), and the case is kept as two rows in signoff/rotlyn_crossed.toml.
 
 Extracted core and the solver
    The extracted core's coupling capacitances made a whole-regulator dc run about
