@@ -96,6 +96,26 @@ is missing:
 | slow | 0 / 0.1 / 1 / 10 mA | 72.8 / 79.7 / 81.9 / 81.9 | 8.42 / 8.86 / 15.0 / 30.4 |
 | fast | every load | not measured: the operating point lands in a second state of the reference | |
 
+## Area
+
+The bandgap core is drawn (`layout/bandgap_core.tcl`, picture in `doc/bandgap_core.png`)
+and covers 65,653 um2, as reported by `signoff run signoff/bandgap_core.toml`. It holds
+the 324 npn13G2 units with a ring of 76 dummies, the four rppd unit rows with their end
+dummies and the six mirror and cascode devices. The other blocks are not drawn yet, so
+the macro's area below is an estimate from their device areas, with 30% added for
+wiring and spacing on every undrawn block except the capacitor array.
+
+| block | basis | estimate (um2) |
+|---|---|---|
+| bandgap_core | drawn | 65,653 |
+| output_cap | 24 cap_cmim of 75 um x 75 um at a 77 um pitch | 142,300 |
+| bandgap_amp | 300u/5u input pair, two 1000 um rppd folding resistors, R3 | 18,000 |
+| error_amp | two 58 um cap_cmim, four 642 um rppd, the rest of the amplifier | 15,000 |
+| startup_bias | rppd R1 to R4 (3,200 um of 0.5 um strip), 400 um long pull-ups | 8,000 |
+| pass_stage | 1.2 mm hv PMOS in 120 fingers, discharge, rppd divider | 5,000 |
+| power_good, level shifters, sequencer | comparator, three shifters, about 200 standard cells | 6,000 |
+| total | | about 260,000 (0.26 mm2, about 510 um x 510 um) |
+
 ## Setting up and running
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Icarus
