@@ -1,7 +1,12 @@
 bg_loop: bandgap amplifier loop gain by Tian's method, break between the amplifier output and the mirror gate
+.param enable=0
+.param guess_gate={vdd} guess_vcasp={vdd} guess_ib_bga={vdd} guess_ib_ea={vdd} guess_ib_pg={vdd} guess_run=0
+.param guess_vref=0 guess_na=0 guess_nb=0 guess_nq2=0 guess_d1=0 guess_d2=0 guess_d3=0
+.param guess_tail=0 guess_fa=0 guess_fb=0 guess_p7={vdd} guess_ns=0 guess_nax=0
+
 vvin vin 0 {vdd}
-ven en_src 0 dc 0 pwl(0 0 1u 0 1.02u {vdd})
-venb en_b_src 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.02u 0)
+ven en_src 0 dc {enable*vdd} pwl(0 0 1u 0 1.02u {vdd})
+venb en_b_src 0 dc {vdd-enable*vdd} pwl(0 {vdd} 1u {vdd} 1.02u 0)
 ren en_src en 2k
 renb en_b_src en_b 2k
 
@@ -18,54 +23,83 @@ xcref vref 0 cap_cmim w=18.3u l=18.3u
 xlea ib_ea ib_ea vin vin sg13_hv_pmos w=4u l=8u
 xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 
-.nodeset v(gate)={vdd-1.2} v(vcasp)={vdd-1.65} v(vref)=0.6 v(na)=0.6 v(nb)=0.6 v(xbias.s)=1.2 v(xbias.det)=0 v(run)={vdd}
+* node sets hold the power-down state for the start-up run and are then moved to where
+* the start-up settled. The start-up's inner nodes are left free, so that its netlist can change
+.nodeset v(gate)={guess_gate} v(amp_out)={guess_gate} v(vcasp)={guess_vcasp} v(run)={guess_run}
+.nodeset v(ib_bga)={guess_ib_bga} v(ib_ea)={guess_ib_ea} v(ib_pg)={guess_ib_pg}
+.nodeset v(vref)={guess_vref} v(na)={guess_na} v(nb)={guess_nb}
+.nodeset v(xcore.nq2)={guess_nq2} v(xcore.d1)={guess_d1} v(xcore.d2)={guess_d2} v(xcore.d3)={guess_d3}
+.nodeset v(xamp.tail)={guess_tail} v(xamp.fa)={guess_fa} v(xamp.fb)={guess_fb} v(xamp.p7)={guess_p7}
+.nodeset v(xamp.ns)={guess_ns} v(xamp.nax)={guess_nax}
+
 * rshunt gives the nodes between two off devices a DC path (3 pA a node at 3.3 V),
 * without which the power-down operating point fails at some cold mismatch samples
-.options method=gear reltol=1e-4 rshunt=1e12
+* chgtol=1e-16 carries the npn units through the enable edge at tt and slow
+* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 keepopinfo klu
 
 .control
-save v(vref) v(run) v(vin) v(xamp.tail) v(xcore.d1)
+save v(vin) v(gate) v(amp_out) v(vcasp) v(run) v(ib_bga) v(ib_ea) v(ib_pg) v(vref) v(na) v(nb)
+save v(xcore.nq2) v(xcore.d1) v(xcore.d2) v(xcore.d3)
+save v(xamp.tail) v(xamp.fa) v(xamp.fb) v(xamp.p7) v(xamp.ns) v(xamp.nax) vprobe#branch
 
 * start-up from the enable edge
 tran 10n 15u
-let n_end = length(v(vref)) - 1
-let vref_tran = v(vref)[n_end]
+let n_end = length(time) - 1
 let vin_dc = v(vin)[n_end]
-let started = (abs(vref_tran - 0.6) lt 0.03) & (v(run)[n_end] gt 0.5*vin_dc)
+let vref_end = v(vref)[n_end]
+let gate_end = v(gate)[n_end]
+let late = time ge (time[n_end] - 3u)
+let vref_drift = vecmax(abs(v(vref) - vref_end) * late)
+let gate_drift = vecmax(abs(v(gate) - gate_end) * late)
+let started = (abs(vref_end - 0.6) lt 0.03) & (v(run)[n_end] gt 0.5*vin_dc)
+let settled = (vref_drift lt 0.5m) & (gate_drift lt 2m)
 
-* the same circuit enabled at DC; its operating point must be the started one
-alter ven dc = $&vin_dc
-alter venb dc = 0
-* gmin stepping walks the cold corner into the off state, so the operating
-* point starts from the node sets instead
-option gminsteps=0
-op
-let same_op = (abs(v(vref) - tran1.vref_tran) lt 1e-3) & (v(run) gt 0.5*tran1.vin_dc)
-let vref_op = v(vref)
-let tail_vsd = v(vin) - v(xamp.tail)
-let mirror_vsd = v(vin) - v(xcore.d1)
+* the same circuit enabled at DC, its node sets at the settled start-up
+alterparam enable = 1
+foreach node gate vcasp run ib_bga ib_ea ib_pg vref na nb
+  let settled_value = v($node)[n_end]
+  alterparam guess_$node = $&settled_value
+end
+foreach node nq2 d1 d2 d3
+  let settled_value = v(xcore.$node)[n_end]
+  alterparam guess_$node = $&settled_value
+end
+foreach node tail fa fb p7 ns nax
+  let settled_value = v(xamp.$node)[n_end]
+  alterparam guess_$node = $&settled_value
+end
+reset
 
-save v(amp_out) v(gate) vprobe#branch
+* each ac solves its own operating point, and a failed one silently becomes a transient
+* one (at slow it once fell into the zero-current state), so keepopinfo keeps both as
+* op1 and op2 for the check
 alter vprobe acmag = 1
 ac dec 50 1 1g
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 50 1 1g
 
-let low = real(-ac1.v(amp_out)[0] / ac1.v(gate)[0])
-let proof = tran1.started & op1.same_op & low gt 0
-echo "proof: vref after start-up $&tran1.vref_tran, at the operating point $&op1.vref_op"
+let proof = 0
+let voltage_op = (abs(op1.v(vref) - tran1.vref_end) lt 1m) & (abs(op1.v(gate) - tran1.gate_end) lt 5m) & (op1.v(run) gt 0.5*tran1.vin_dc)
+let current_op = (abs(op2.v(vref) - tran1.vref_end) lt 1m) & (abs(op2.v(gate) - tran1.gate_end) lt 5m) & (op2.v(run) gt 0.5*tran1.vin_dc)
+let proof = tran1.started & tran1.settled & voltage_op & current_op
+let vref_voltage_op = op1.v(vref)
+let vref_current_op = op2.v(vref)
+echo "proof: vref $&tran1.vref_end V after start-up, $&vref_voltage_op and $&vref_current_op V at the two operating points"
 if proof
-  echo "tail_vsd_v = $&op1.tail_vsd"
-  echo "mirror_vsd_v = $&op1.mirror_vsd"
+  let tail_vsd = op1.v(vin) - op1.v(xamp.tail)
+  let mirror_vsd = op1.v(vin) - op1.v(xcore.d1)
+  echo "tail_vsd_v = $&tail_vsd"
+  echo "mirror_vsd_v = $&mirror_vsd"
   let vx1 = ac1.v(amp_out)
   let vy1 = ac1.v(gate)
-  let iv2 = vprobe#branch
+  let iv2 = ac2.vprobe#branch
   set wr_singlescale
   set wr_vecnames
   wrdata loop.dat vx1 vy1 iv2
 else
-  echo "error: the bandgap did not start, or its operating point is not the started one"
+  echo "error: the bandgap did not start and settle, or an operating point is not the started one"
 end
 .endc
 .end
