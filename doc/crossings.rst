@@ -116,14 +116,21 @@ ss_85c_2v0, where it failed).
 Results
 -------
 
-The figures below come from ``make crossings`` on commit 97bc674, started on
-2026-12-25 at 04:28 UTC, and from the calls listed under Not run, all with their run
-folders under ``build/signoff/cross``. The script's later changes only add the
-summary of earlier calls and drop ``--at vdd`` for line_step. The first call was
-stopped at 05:36 UTC, when it reached line_step, to keep to the hand-back time. Each
-row names its run folder as CORNER/RUN, and the time is one core's wall time for that
-run. The bandgap core is simulated from its extraction, as in sign-off, and every
-other block from its schematic. Mismatch is off in every run.
+The figures below come from one call of ``python3 scripts/crossings.py -j 3`` (the
+command of ``make crossings`` with three runs at once) on commit 0e7de23, started on
+2026-12-25 at 06:15 UTC and ended at 06:35 UTC, with its run folders under
+``build/signoff/cross``. The bg_loop runs started at 06:34 UTC, after commits e413dd9
+(the mended bg_loop deck) and 41a75c0 (the cold bandgap rows) had come into the same
+checkout; the files of every other bench were those of commit 0e7de23 throughout. The bandgap core is simulated from its extraction, as
+in sign-off, and every other block from its schematic. Mismatch is off in every run.
+The time is one core's wall time for the run, three runs sharing the machine with two
+other jobs.
+
+A call with ``--corner`` also runs each row's own ``at`` values, so the rows kept at
+-20 C (phase_margin_cold and bandgap_phase_margin_cold) ran at -20 C at every
+crossing as well. Those extra runs are listed under Failures where they failed, and
+otherwise left out of the tables, except at the two -20 C crossings where they are the
+same run.
 
 Level shifter
 ~~~~~~~~~~~~~
@@ -134,38 +141,30 @@ Level shifter
    * - run folder
      - rise (ns)
      - fall (ns)
-     - out high (V)
-     - out low (V)
+     - time
    * - ss_85c_2v0/level_shifter
      - 39.48
      - 2.503
-     - 2
-     - 2.0e-09
+     - 0.0 min
    * - ff_m20c_3v3/level_shifter
      - 11.784
      - 0.84
-     - 3.3
-     - 3.5e-09
+     - 0.0 min
    * - ff_85c_2v0/level_shifter
      - 30.069
      - 1.439
-     - 2
-     - 4.3e-09
+     - 0.0 min
    * - ff_wcs_85c_2v0/level_shifter
      - 32.827
      - 1.554
-     - 2
-     - 4.0e-09
+     - 0.1 min
    * - ss_bcs_m20c_3v3/level_shifter
      - 13.992
      - 1.323
-     - 3.3
-     - 6.9e-10
+     - 0.1 min
 
-Each run took under 10 s. The specification's limit is 100 ns for either edge.
-
-Output voltage
-~~~~~~~~~~~~~~
+Output voltage at 0.1 mA
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -175,39 +174,47 @@ Output voltage
      - time
    * - ss_85c_2v0/dc_iload_100u
      - 1.2009
-     - 3.1 min
+     - 0.9 min
+   * - ff_m20c_3v3/dc_iload_100u
+     - 1.2014
+     - 1.0 min
+   * - ff_85c_2v0/dc_iload_100u
+     - 1.201
+     - 0.8 min
+   * - ff_wcs_85c_2v0/dc_iload_100u
+     - 1.2087
+     - 0.8 min
+   * - ss_bcs_m20c_3v3/dc_iload_100u
+     - 1.1981
+     - 0.8 min
+
+Output voltage at 10 mA
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run folder
+     - VOUT (V)
+     - time
    * - ss_85c_2v0/dc_iload_10m
      - 1.2008
-     - 5.1 min
-   * - ff_m20c_3v3/dc_iload_100u
-     - 1.2016
-     - 1.6 min
+     - 0.7 min
    * - ff_m20c_3v3/dc_iload_10m
-     - 1.2015
-     - 1.6 min
-   * - ff_85c_2v0/dc_iload_100u
-     - none, stopped by hand after 14.3 min
-     - 14.3 min
+     - 1.2013
+     - 0.9 min
    * - ff_85c_2v0/dc_iload_10m
-     - 1.2010
-     - 2.7 min
-   * - ff_wcs_85c_2v0/dc_iload_100u
-     - 1.2088
-     - 2.4 min
+     - 1.201
+     - 0.8 min
    * - ff_wcs_85c_2v0/dc_iload_10m
      - 1.2087
-     - 2.4 min
-   * - ss_bcs_m20c_3v3/dc_iload_100u
-     - 1.1983
-     - 1.6 min
+     - 0.9 min
    * - ss_bcs_m20c_3v3/dc_iload_10m
-     - 1.1982
-     - 1.6 min
+     - 1.198
+     - 1.0 min
 
-Every measured VOUT is within the specification's 1.17 to 1.23 V.
-
-Regulation loop
-~~~~~~~~~~~~~~~
+Regulation loop, no load
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -219,43 +226,54 @@ Regulation loop
    * - ss_85c_2v0/loop_iload_0
      - 70.674
      - 9.272
-     - 0.6 min
-   * - ss_85c_2v0/loop_iload_10m
-     - 80.602
-     - 31.234
-     - 0.7 min
+     - 0.8 min
    * - ff_m20c_3v3/loop_iload_0
-     - failed: the operating point is not a running regulator
-     -
-     - 0.2 min
-   * - ff_m20c_3v3/loop_iload_10m
-     - failed: the operating point is not a running regulator
-     -
-     - 0.3 min
+     - 70.821
+     - 8.547
+     - 1.0 min
    * - ff_85c_2v0/loop_iload_0
-     - 69.914
-     - 9.300
-     - 1.6 min
-   * - ff_85c_2v0/loop_iload_10m
-     - 80.414
-     - 31.171
-     - 0.5 min
+     - 69.915
+     - 9.3
+     - 1.1 min
    * - ff_wcs_85c_2v0/loop_iload_0
      - 71.149
      - 9.258
-     - 1.2 min
-   * - ff_wcs_85c_2v0/loop_iload_10m
-     - 81.243
-     - 31.623
-     - 1.2 min
-   * - ss_bcs_m20c_3v3/loop_iload_0
-     - 70.090
-     - 8.587
-     - 4.2 min
-   * - ss_bcs_m20c_3v3/loop_iload_10m
-     - failed: timestep too small in the transient operating point
-     -
      - 1.3 min
+   * - ss_bcs_m20c_3v3/loop_iload_0
+     - 70.14
+     - 8.589
+     - 0.8 min
+
+Regulation loop, 10 mA
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run folder
+     - phase margin (deg)
+     - gain margin (dB)
+     - time
+   * - ss_85c_2v0/loop_iload_10m
+     - 80.6
+     - 31.234
+     - 1.0 min
+   * - ff_m20c_3v3/loop_iload_10m
+     - 81.083
+     - 30.616
+     - 0.8 min
+   * - ff_85c_2v0/loop_iload_10m
+     - 80.413
+     - 31.172
+     - 1.7 min
+   * - ff_wcs_85c_2v0/loop_iload_10m
+     - 81.242
+     - 31.624
+     - 0.9 min
+   * - ss_bcs_m20c_3v3/loop_iload_10m
+     - 80.385
+     - 30.029
+     - 1.0 min
 
 Bandgap start-up
 ~~~~~~~~~~~~~~~~
@@ -269,36 +287,30 @@ Bandgap start-up
      - VREF peak (V)
      - time
    * - ss_85c_2v0/bg_start_pass_0
-     - 5.165
+     - 7.408
      - 0.60003
-     - 0.9419
-     - 2.6 min
+     - 1.0914
+     - 0.9 min
    * - ff_m20c_3v3/bg_start_pass_0
-     - 3.329
-     - 0.60029
-     - 1.3904
-     - 1.1 min
+     - 5.533
+     - 0.6002
+     - 1.37
+     - 0.9 min
    * - ff_85c_2v0/bg_start_pass_0
-     - 4.272
-     - 0.60011
-     - 0.9135
-     - 3.8 min
+     - 6.227
+     - 0.60008
+     - 1.0534
+     - 0.8 min
    * - ff_wcs_85c_2v0/bg_start_pass_0
-     - 4.328
-     - 0.60396
-     - 0.909
-     - 2.1 min
+     - 5.797
+     - 0.60393
+     - 1.0518
+     - 0.9 min
    * - ss_bcs_m20c_3v3/bg_start_pass_0
-     - 2.657
-     - 0.59864
-     - 1.4961
-     - 1.4 min
-
-Settling and the final VREF meet their rows at every crossing. The VREF peak misses
-the 0.75 V of the design review's row at all five, by the most at the 3.3 V
-crossings. That row is already open in signoff/pending for the same overshoot at tt.
-The run is at pass=0, so the design review's loaded start-up row (pass=1) was not
-run.
+     - 4.508
+     - 0.59855
+     - 1.5906
+     - 1.1 min
 
 Load step
 ~~~~~~~~~
@@ -309,45 +321,30 @@ Load step
    * - run folder
      - undershoot (mV)
      - comparator low (us)
-     - VOUT before (V)
-     - VOUT lowest (V)
      - time
    * - ss_85c_2v0/step
      - 37.623
      - 0
-     - 1.2009
-     - 1.1633
-     - 5.1 min
+     - 1.4 min
    * - ff_m20c_3v3/step
-     - 25.826
+     - 25.825
      - 0
-     - 1.2016
-     - 1.1757
-     - 2.3 min
+     - 1.5 min
    * - ff_85c_2v0/step
      - 36.792
      - 0
-     - 1.2011
-     - 1.1643
-     - 7.2 min
+     - 1.4 min
    * - ff_wcs_85c_2v0/step
-     - 38.755
+     - 38.756
      - 0
-     - 1.2088
-     - 1.1700
-     - 4.1 min
+     - 1.4 min
    * - ss_bcs_m20c_3v3/step
-     - 25.567
+     - 25.566
      - 0
-     - 1.1983
-     - 1.1727
-     - 2.3 min
+     - 1.5 min
 
-The comparator stayed high through every step (cmp_before and cmp_low both at
-VDD_AO).
-
-Wake-up
-~~~~~~~
+Wake-up, no load
+~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -359,30 +356,26 @@ Wake-up
    * - ss_85c_2v0/wake_iload_0
      - 18.996
      - 1.2009
-     - 15.0 min
+     - 3.9 min
    * - ff_m20c_3v3/wake_iload_0
      - 18.995
-     - 1.2016
-     - 7.1 min
+     - 1.2014
+     - 4.2 min
    * - ff_85c_2v0/wake_iload_0
      - 18.995
      - 1.2012
-     - 19.7 min
+     - 3.9 min
    * - ff_wcs_85c_2v0/wake_iload_0
      - 19.995
-     - 1.2089
-     - 13.0 min
+     - 1.2088
+     - 3.7 min
    * - ss_bcs_m20c_3v3/wake_iload_0
      - 18.996
-     - 1.1983
-     - 7.8 min
+     - 1.1981
+     - 4.0 min
 
-The ss_bcs_m20c_3v3 wake-up went on alone after the first call was stopped, so its
-exit status was not recorded. Its end time was taken when its process was seen to
-have gone, and signoff's own lines in its log give both rows as met.
-
-Line step
-~~~~~~~~~
+Line step, 10 mA
+~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -392,25 +385,34 @@ Line step
      - VOUT highest (V)
      - comparator low (us)
      - time
+   * - ss_85c_2v0/line_step_iload_10m
+     - 1.1683
+     - 1.231
+     - 0
+     - 1.6 min
    * - ff_m20c_3v3/line_step_iload_10m
-     - -0.0003
-     - 1.2425
-     - 4.427
-     - 2.8 min
+     - 1.1782
+     - 1.2239
+     - 0
+     - 1.3 min
+   * - ff_85c_2v0/line_step_iload_10m
+     - 1.1687
+     - 1.2308
+     - 0
+     - 1.3 min
+   * - ff_wcs_85c_2v0/line_step_iload_10m
+     - 1.1738
+     - 1.2404
+     - 0
+     - 1.4 min
    * - ss_bcs_m20c_3v3/line_step_iload_10m
-     - -0.0004
-     - 1.2399
-     - 3.640
-     - 2.9 min
+     - 1.1765
+     - 1.2193
+     - 0
+     - 1.2 min
 
-line_step steps VIN from 2.0 to 3.3 V and back itself, so it runs at the corner's
-MOS, passives and temperature only. At both crossings run, VOUT falls to 0 V and the
-comparator stays low past the design review's 3 us. This is the line-step drop
-already listed in signoff/pending at tt (a VREF sag fires the start-up's detector and
-run falls).
-
-Reference
-~~~~~~~~~
+Bandgap loop
+~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -418,101 +420,85 @@ Reference
    * - run folder
      - phase margin (deg)
      - gain margin (dB)
-     - tail VSD (V)
-     - mirror VSD (V)
+     - tail headroom (V)
+     - mirror headroom (V)
      - time
+   * - ss_85c_2v0/bg_loop
+     - 75.642
+     - 17.831
+     - 0.9116
+     - 0.98562
+     - 0.7 min
    * - ff_m20c_3v3/bg_loop
-     - 53.515
-     - 10.498
-     - 1.4617
-     - 0.7965
+     - 35.842
+     - 7.367
+     - 1.9747
+     - 0.79644
+     - 0.7 min
+   * - ff_85c_2v0/bg_loop
+     - 73.746
+     - 17.017
+     - 1.0073
+     - 0.963
+     - 0.7 min
+   * - ff_wcs_85c_2v0/bg_loop
+     - 72.065
+     - 16.262
+     - 1.0047
+     - 0.92515
      - 0.7 min
    * - ss_bcs_m20c_3v3/bg_loop
-     - 57.726
-     - 11.254
-     - 1.358
-     - 0.87084
-     - 1.0 min
-   * - ff_85c_2v0/bg_loop
-     - none, stopped by hand after 17.2 min
-     -
-     -
-     -
-     - 17.2 min
-
-At both 3.3 V, -20 C crossings the reference starts, its operating point is the
-started one, and every bg_loop row is met. At ff_85c_2v0 ngspice was still in the
-transient operating point of the power-down state when the run was stopped, after a
-singular-matrix warning at xcore.x743, another of the dummy units.
+     - 46.159
+     - 9.276
+     - 1.8757
+     - 0.87077
+     - 0.7 min
 
 Failures
 --------
 
-Regulation loop at ff_m20c_3v3
-   Both loop runs stop at the bench's own check, because the operating point is not
-   a running regulator. The same deck, with its control section cut to the operating
-   point and a print of the nodes (run by hand from the run folder of
-   ff_m20c_3v3/loop_iload_0), found the reference in its high-current state: VREF
-   2.825 V, the mirror gate at 1.588 V (1.71 V below VIN), vcasp 0.344 V, na 0.720 V
-   and nb 1.222 V, with VOUT at 3.2997 V and 0.31 mA from VIN. The error amplifier
-   follows VREF, so the pass device is fully on. This is the second state of
-   bandgap_core and bandgap_amp that signoff/pending already lists at the fast corner,
-   and the transient benches at this crossing (dc, bg_start, step, wake) start into
-   the right state.
+.. list-table::
+   :header-rows: 1
 
-Regulation loop at ss_bcs_m20c_3v3 and 10 mA
-   ngspice's gmin and source stepping fail, and the transient operating point stops
-   with 'timestep too small' after six singular-matrix warnings at the emitter of
-   xcore.x723, with every node voltage NaN. x723 is one of 76 dummy npn13G2 units of
-   the drawn core, which the extraction lists with all four terminals on vss. The
-   extracted netlist carries no selft=0 on any of its 400 units, where the schematic
-   sets it on all 324 working units, and the log reports that the kit's temperature
-   limiting function received NaN. With selft=0 added by hand to the 76 dummies
-   alone, in a copy of the run's cell netlist, the same deck cut to its operating
-   point still fails the stepping, but ngspice's transient start then finishes and
-   lands on a running regulator with VREF 0.5987 V and VOUT 1.1983 V. The
-   dummies, biased at zero current with self-heating on, are the cause. The same run
-   at no load passed, but it took 4.2 min, the longest loop run.
+   * - crossing
+     - row
+     - figure
+     - limit
+     - what happens to it
+   * - every crossing
+     - bandgap_startup_peak
+     - 1.05 to 1.59 V
+     - at most 0.75 V
+     - the start-up overshoot, open in signoff/pending at the locked corners too
+   * - ss_85c_2v0
+     - bandgap_startup (and the loaded row)
+     - 7.408 us
+     - at most 6 us
+     - kept as the row bandgap_startup_hot (slow with temp 85), open in
+       signoff/pending
+   * - ff_85c_2v0
+     - bandgap_startup (and the loaded row)
+     - 6.227 us
+     - at most 6 us
+     - kept as the row bandgap_startup_low_vin (fast with VIN 2.0 V), open in
+       signoff/pending
+   * - ff_m20c_3v3
+     - bandgap_phase_margin
+     - 35.842 deg
+     - at least 45 deg
+     - kept as the row bandgap_phase_margin_cold (fast with temp -20), open in
+       signoff/pending. A larger C1 was tried: 1.84 pF gave 50.6 deg there, but the
+       start-up then took 8.6 us at fast
+   * - ff, -20 C, 2.0 V, 10 mA (the cold row's temperature at ff_85c_2v0)
+     - phase_margin_cold
+     - no figure: the loop's operating point failed (timestep too small)
+     - at least 45 deg
+     - not one of the five crossings; listed here and not kept
 
-Bandgap loop at ss_85c_2v0
-   A run of bg_loop at this crossing from the same configuration and design, made
-   while the bench was chosen (``signoff sim crossings/rotlyn_crossings.toml bg_loop
-   --corner ss_85c_2v0 -j 1 --samples 0 --out build/signoff/cross/t_loop``, started
-   at 04:09 UTC, its folder since emptied), stopped after 15.6 min with 'timestep
-   too small' in the transient operating point. That operating point is the
-   power-down state, where every HBT unit is at zero current, so it is likely the
-   same dummy self-heating fault, although this run was not repeated with selft=0.
-
-dc at ff_85c_2v0 and 0.1 mA
-   The run was stopped by hand after 14.3 min and gave no figure. The same bench at
-   10 mA at this crossing took 2.7 min, and at 0.1 mA at the other crossings 1.6 to
-   3.1 min. Its log ends at the initial transient solution, so the cause was not
-   found. The 2.0 V, 85 C crossings gave the slowest runs too: the wake-up took 13.0
-   to 19.7 min there, against 7.1 and 7.8 min at the two 3.3 V, -20 C crossings.
-
-VREF peak during start-up
-   bg_start gives 0.909 to 1.496 V at the five crossings against the design review's
-   0.75 V. This is the overshoot already listed in signoff/pending.
-
-Not run
--------
-
-To keep to the hand-back time, line_step was not run at ss_85c_2v0, ff_85c_2v0 and
-ff_wcs_85c_2v0, and bg_loop was not run at ff_wcs_85c_2v0 or, within the recorded
-run folder, at ss_85c_2v0. The wake-up was run at no load only and line_step at
-10 mA only, and the loaded bg_start (pass=1) was not run. After the first call was
-stopped, the remaining runs were made by the same script with its filters, one run
-at a time:
-
-::
-
-   python3 scripts/crossings.py -j 1 --bench bg_loop --corner ff_m20c_3v3
-   python3 scripts/crossings.py -j 1 --bench bg_loop --corner ff_85c_2v0 \
-     --corner ff_wcs_85c_2v0 --corner ss_bcs_m20c_3v3
-   python3 scripts/crossings.py -j 1 --bench line_step --corner ff_m20c_3v3 \
-     --corner ss_bcs_m20c_3v3
-   python3 scripts/crossings.py -j 1 --bench bg_loop --corner ss_bcs_m20c_3v3
-
-The second of these was stopped with ff_85c_2v0 unfinished. By the times above, a
-full ``make crossings`` on two cores takes about 2 h on the current design, most of it
-in the 2.0 V, 85 C crossings.
+Before the reference repairs and the extraction fix (the first record, on commit
+97bc674), the loop at ff_m20c_3v3 landed in the reference's second state and the loop
+at ss_bcs_m20c_3v3 with 10 mA stopped with "timestep too small" in a dummy npn unit.
+Both are met in the run above. The first is kept as phase_margin_cold and
+loop_gain_margin_cold at fast with temp -20 in signoff/rotlyn.toml, and the second as
+the two rows of signoff/rotlyn_crossed.toml, which CI runs at ss MOS with bcs
+passives and bipolars, -20 C and 3.3 V.
