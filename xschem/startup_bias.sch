@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} 260 -400 0 0 {name=l48 lab=vin}
 C {sg13g2_pr/rppd.sym} 260 -290 0 0 {name=R1 w=0.5e-6 l=1200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 -320 0 0 {name=l49 lab=s}
 C {devices/lab_pin.sym} 260 -260 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M13 l=14u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M13 l=14u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l51 lab=m13s}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l52 lab=gate}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l53 lab=det}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l54 lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -290 0 0 {name=M14 l=22u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -290 0 0 {name=M14 l=22u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -320 0 0 {name=l55 lab=det}
 C {devices/lab_pin.sym} 380 -290 0 0 {name=l56 lab=s}
 C {devices/lab_pin.sym} 420 -260 0 0 {name=l57 lab=vss}
@@ -194,13 +194,13 @@ C {devices/lab_pin.sym} 1220 -190 0 0 {name=l204 lab=delay}
 C {devices/lab_pin.sym} 1180 -160 0 0 {name=l205 lab=det}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l206 lab=rs}
 C {devices/lab_pin.sym} 1220 -160 0 0 {name=l207 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1320 -200 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 -200 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 0 {name=l208 lab=delay}
 C {devices/lab_pin.sym} 1320 -170 0 0 {name=l209 lab=vss}
 T {run delay: M29 copies about 0.25 uA of the branch
-current into C1 (0.5 pF) once released, and M30
-empties it while det is high. VREF overshoots for
-1 to 2 us after release, and en_pass must not follow it} 1380 -260 0 0 0.2 0.2 {}
+current into C1 (about 50 fF) once released, and M30
+empties it while det is high. The delay only has to
+outlast the last few tens of mV of VREF's approach} 1380 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=M32 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l210 lab=vin}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l211 lab=detn}
@@ -242,3 +242,28 @@ C {devices/lab_pin.sym} 700 -430 0 0 {name=l236 lab=vin}
 C {devices/lab_pin.sym} 700 -370 0 0 {name=l237 lab=det}
 T {C3 (0.1 pF) to VIN: det is a few fF otherwise, and the enable edge
 and the gate's fall through M13 pulled it low before any current flowed} 700 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -440 0 0 {name=M39 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -470 0 0 {name=l240 lab=vin}
+C {devices/lab_pin.sym} 1680 -440 0 0 {name=l241 lab=detn}
+C {devices/lab_pin.sym} 1720 -410 0 0 {name=l242 lab=pf}
+C {devices/lab_pin.sym} 1720 -440 0 0 {name=l243 lab=vin}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -340 0 0 {name=M38 l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -370 0 0 {name=l244 lab=pf}
+C {devices/lab_pin.sym} 1680 -340 0 0 {name=l245 lab=gate}
+C {devices/lab_pin.sym} 1720 -310 0 0 {name=l246 lab=gate}
+C {devices/lab_pin.sym} 1720 -340 0 0 {name=l247 lab=vin}
+T {fade: M38 is a diode load of 0.4 branch on the gate while
+kick is high, so the injection (near Vgs/R2) and the load balance
+near the final current at every corner and the gate slows down
+before det releases instead of overshooting by its lag} 1760 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -120 0 0 {name=M37 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -150 0 0 {name=l248 lab=ib_bga}
+C {devices/lab_pin.sym} 1680 -120 0 0 {name=l249 lab=kg}
+C {devices/lab_pin.sym} 1720 -90 0 0 {name=l250 lab=rb}
+C {devices/lab_pin.sym} 1720 -120 0 0 {name=l251 lab=vss}
+C {sg13g2_pr/rppd.sym} 1720 -30 0 0 {name=R5 w=0.5e-6 l=2000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1720 -60 0 0 {name=l252 lab=rb}
+C {devices/lab_pin.sym} 1720 0 0 0 {name=l253 lab=vss}
+T {M37 and R5 bias the bandgap amplifier with about 0.5 uA while kick
+is high. Its own bias follows the branch current and reached the
+fold only after release, so the gate ran on for 0.5 us unheld} 1760 -160 0 0 0.2 0.2 {}
