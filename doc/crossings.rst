@@ -278,6 +278,44 @@ Regulation loop, 10 mA
 Bandgap start-up
 ~~~~~~~~~~~~~~~~
 
+The start-up was repaired after the call above, so bg_start was run again with
+``python3 scripts/crossings.py -j 5 --bench bg_start`` on commit 3a28896, started on
+2026-12-25 at 07:01 UTC (each run about 1.3 min):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run folder
+     - settling (us)
+     - VREF final (V)
+     - VREF peak (V)
+   * - ss_85c_2v0/bg_start_pass_0
+     - 4.155
+     - 0.60002
+     - 0.6017
+   * - ff_m20c_3v3/bg_start_pass_0
+     - 5.255
+     - 0.6002
+     - 0.8707
+   * - ff_85c_2v0/bg_start_pass_0
+     - 5.811
+     - 0.60007
+     - 0.6261
+   * - ff_wcs_85c_2v0/bg_start_pass_0
+     - 6.091
+     - 0.60391
+     - 0.6383
+   * - ss_bcs_m20c_3v3/bg_start_pass_0
+     - 4.066
+     - 0.59855
+     - 0.872
+
+The same call also ran the hot row's 85 C at the two -20 C crossings: ss MOS with bcs
+passives at 85 C and 3.3 V settled in 6.476 us (peak 0.7699 V), and ff at 85 C and
+3.3 V in 5.615 us. The first of these is none of the five crossings and is not kept.
+
+The earlier figures, from the call of commit 0e7de23 before the start-up repair, were:
+
 .. list-table::
    :header-rows: 1
 
@@ -457,6 +495,8 @@ Bandgap loop
 Failures
 --------
 
+Each failure of the runs above, with what became of it:
+
 .. list-table::
    :header-rows: 1
 
@@ -464,36 +504,51 @@ Failures
      - row
      - figure
      - limit
-     - what happens to it
+     - what became of it
+   * - ff_m20c_3v3
+     - bandgap_startup_peak
+     - 0.8707 V (commit 3a28896)
+     - at most 0.75 V
+     - kept as bandgap_startup_peak_cold (fast with temp -20) in signoff/rotlyn.toml
+   * - ss_bcs_m20c_3v3
+     - bandgap_startup_peak
+     - 0.872 V (commit 3a28896)
+     - at most 0.75 V
+     - kept as bandgap_startup_peak_crossed in signoff/rotlyn_crossed.toml
+   * - ff_wcs_85c_2v0
+     - bandgap_startup
+     - 6.091 us (commit 3a28896)
+     - at most 6 us
+     - kept as bandgap_startup_crossed in signoff/rotlyn_crossed.toml
+   * - ss_85c_2v0
+     - bandgap_startup
+     - 7.408 us (commit 0e7de23), 4.155 us after the start-up repair
+     - at most 6 us
+     - mended, and kept as bandgap_startup_hot (slow with temp 85)
+   * - ff_85c_2v0
+     - bandgap_startup
+     - 6.227 us (commit 0e7de23), 5.811 us after the start-up repair
+     - at most 6 us
+     - mended, and kept as bandgap_startup_low_vin (fast with VIN 2.0 V)
    * - every crossing
      - bandgap_startup_peak
-     - 1.05 to 1.59 V
+     - 1.05 to 1.59 V (commit 0e7de23)
      - at most 0.75 V
-     - the start-up overshoot, open in signoff/pending at the locked corners too
-   * - ss_85c_2v0
-     - bandgap_startup (and the loaded row)
-     - 7.408 us
-     - at most 6 us
-     - kept as the row bandgap_startup_hot (slow with temp 85), open in
-       signoff/pending
-   * - ff_85c_2v0
-     - bandgap_startup (and the loaded row)
-     - 6.227 us
-     - at most 6 us
-     - kept as the row bandgap_startup_low_vin (fast with VIN 2.0 V), open in
-       signoff/pending
+     - mended at three crossings by the start-up repair, see the first two rows
    * - ff_m20c_3v3
      - bandgap_phase_margin
-     - 35.842 deg
+     - 35.842 deg (commit 41a75c0)
      - at least 45 deg
-     - kept as the row bandgap_phase_margin_cold (fast with temp -20), open in
-       signoff/pending. A larger C1 was tried: 1.84 pF gave 50.6 deg there, but the
-       start-up then took 8.6 us at fast
+     - kept as bandgap_phase_margin_cold (fast with temp -20). A larger C1 was tried:
+       1.84 pF gave 50.6 deg there, but the start-up then took 8.6 us at fast
    * - ff, -20 C, 2.0 V, 10 mA (the cold row's temperature at ff_85c_2v0)
      - phase_margin_cold
      - no figure: the loop's operating point failed (timestep too small)
      - at least 45 deg
-     - not one of the five crossings; listed here and not kept
+     - none of the five crossings; listed here and not kept
+
+Whether each kept row is met now is in the README's results table, from the CI run
+named there, and every one still missed is listed in signoff/pending.
 
 Before the reference repairs and the extraction fix (the first record, on commit
 97bc674), the loop at ff_m20c_3v3 landed in the reference's second state and the loop

@@ -132,6 +132,37 @@ Timestep too small at the enable edge
    switch released with the pair's body on the tail. The tail now floats while the
    amplifier is disabled, and the switch is gone.
 
+Start-up overshoot of twice the final value
+   The injection moved the mirror gate at about 0.55 V/us and the detector released
+   0.4 to 0.6 us after VREF had crossed its final value. The amplifier's bias came
+   from the core current, so it reached its fold only after release, and VREF peaked
+   at 1.26 to 1.38 V. A PMOS diode load on the mirror gate (M38, switched by M39 while
+   injecting) balances the injection near the final current, M37 and R5 bias the
+   amplifier while it injects, and M13 and M14 are four times wider, so the detector
+   no longer lags. The peak is now 0.70 to 0.74 V at tt, slow and fast.
+
+Fading the injection through R2 stalled at slow
+   A current fed into R2's node to fade the injection made M25 conduct in reverse at
+   slow, where the final mirror gate (0.80 V) lies below ri (0.86 V), and VREF was held
+   at 0.45 to 0.49 V. The fade now loads the gate node itself (M38).
+
+Cutting the injection did not cut the peak
+   An NMOS that pulled kg low once det fell stopped the injection but left the peak at
+   1.15 to 1.31 V, because the gate kept falling for about 0.5 us with nothing awake
+   to hold it. Biasing the amplifier during the kick is what holds it.
+
+Loaded start-up at slow
+   When run closes the soft-start switch, VREF dips about 80 mV and takes 2 to 2.4 us
+   to recover, which came on top of a 2 us run delay kept only to outlast the
+   overshoot (6.7 us at slow). With the overshoot gone, C1 is 6 um x 6 um.
+
+Bandgap loop figures from the wrong state
+   Each ``ac`` analysis solves its own operating point. At slow that solve failed
+   source stepping and fell back to the zero-current state, and the 1 Hz loop-gain
+   check still passed, so figures of an unstarted reference could print. bg_loop now
+   keeps each ac run's operating point (keepopinfo) and prints only when both match
+   the settled start-up in VREF, mirror gate and run.
+
 Second and third two-stage attempts
    A two-stage amplifier with a PMOS diode on the mirror gate took about 190% of the
    final current from the injection, and after release the diode lowered the current
