@@ -18,23 +18,19 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 .control
-* branch currents from the mirror devices: M1 feeds na, M2 nb, M3 R4
-save v(vref) v(na) v(nb) v(run) v(vin) @n.xcore.xm1.nsg13_hv_pmos[ids] @n.xcore.xm2.nsg13_hv_pmos[ids] @n.xcore.xm3.nsg13_hv_pmos[ids]
+* the mirror's branch currents are not probed: the extracted core keeps no device
+* names, so bg_mirror is judged on the schematic only (signoff sim --schematic)
+save v(vref) v(na) v(nb) v(run) v(vin)
 tran 10n 15u
 let last = length(v(vref)) - 1
-let i_a = @n.xcore.xm1.nsg13_hv_pmos[ids][last]
-let i_b = @n.xcore.xm2.nsg13_hv_pmos[ids][last]
-let i_r = @n.xcore.xm3.nsg13_hv_pmos[ids][last]
 let vr = v(vref)[last]
 let vos = (v(na)[last] - v(nb)[last]) * 1e3
-let mirror = (2 * i_r / (i_a + i_b) - 1) * 100
 meas tran vref_early avg v(vref) from=13u to=14u
 let started = 0
-let started = v(run)[last] gt 0.5 * v(vin)[last] & abs(vr - 0.6) lt 0.05 & abs(i_a) gt 1u & abs(vr - vref_early) lt 1e-4
+let started = v(run)[last] gt 0.5 * v(vin)[last] & abs(vr - 0.6) lt 0.05 & abs(vr - vref_early) lt 1e-4
 if started
   echo "vref_v = $&vr"
   echo "vos_mv = $&vos"
-  echo "mirror_pct = $&mirror"
 else
   echo "error: the bandgap did not start and settle"
 end

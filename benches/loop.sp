@@ -24,10 +24,11 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 vprobe fb_ea fb dc 0 ac {vac}
 iprobe 0 fb dc 0 ac {iac}
 
-* a first guess for the solver, the reference's branch nodes and mirror gate among it
-* (without them the op at ff, -20 C and 10 mA fails); the checks below prove where it landed
+* a first guess for the solver, the reference's branch nodes and mirror gate among it;
+* the checks below prove where it landed. The op at ff, -20 C and 10 mA failed with the
+* gate guessed at VIN - 1.3 V, and the one at ss with bcs passives at VIN - 1.12 V
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fb_ea)=0.6 v(xdut.vref)=0.6 v(xdut.na)=0.66 v(xdut.nb)=0.66
-+ v(xdut.gate)={vdd-1.12}
++ v(xdut.gate)={vdd-1.2}
 
 * the whole regulator's operating point converges only with a shunt on every node;
 * 1 Tohm draws at most 3.3 pA
