@@ -188,6 +188,20 @@ Extracted core and the solver
    and iterations. With KLU it runs at the schematic's speed, so the transient benches
    select KLU.
 
+Mirror ratio not measured on the extracted core
+   bg_mismatch probed the currents of M1 to M3 by device name, and the extracted core
+   names its devices by position, so every sample failed to print. The bench now
+   prints VREF and the amplifier's offset alone. The stretch row bg_mirror is left
+   unmeasured. Its last figure, 0.156% sigma at tt, is from the schematics in the CI
+   run of commit 8b0e1c3, before the reference repairs.
+
+Loop operating point at two kept crossings
+   With the gate guessed at VIN - 1.12 V, the loop's op at ss with bcs passives,
+   -20 C, 3.3 V and 10 mA failed after the start-up repair, and with VIN - 1.3 V the
+   one at ff, -20 C and 10 mA failed. A retry inside the deck found the point, but
+   the first failure stays in the log and signoff counts the run as failed. VIN - 1.2 V
+   finds both, and every other loop run is unchanged.
+
 Transient convergence at en_amp
    One mismatch sample of dc at tt stopped with "timestep too small" in a Q1 unit just
    after en_amp rose. chgtol=1e-16 lets every sample finish, and the whole-regulator
