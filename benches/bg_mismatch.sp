@@ -19,7 +19,7 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 
 .control
 * the mirror's branch currents are not probed: the extracted core keeps no device
-* names, so bg_mirror is judged on the schematic only (signoff sim --schematic)
+* names, so the stretch row bg_mirror gets no figure
 save v(vref) v(na) v(nb) v(run) v(vin)
 tran 10n 15u
 let last = length(v(vref)) - 1

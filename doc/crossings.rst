@@ -10,7 +10,8 @@ whole-regulator benches, at each of them.
 
 The crossings are not part of CI or ``make test``. Their configuration,
 ``crossings/rotlyn_crossings.toml``, includes ``signoff/rotlyn.toml`` and so uses its
-cells, benches, drawn bandgap core and the specification's limits file unchanged. It
+cells, benches and drawn bandgap core (``signoff/design/rotlyn.design.toml``) and the
+specification's limits file unchanged. It
 adds five corners of its own:
 
 .. list-table::

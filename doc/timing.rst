@@ -31,7 +31,8 @@ benches select KLU.
      - 1333 s, 1293 s of it in the spec check
    * - CI run of commit b7a13fa (``bash .ci/run`` on a clean clone, empty HOME)
      - 1328 s in all; spec of rotlyn 1199 s, bandgap_core about 1 min
-   * - ``make crossings`` on commit 0e7de23, three runs at once
+   * - ``python3 scripts/crossings.py -j 3`` (the runs of ``make crossings``, three at
+       once) on commit 0e7de23
      - 20.4 min for 50 runs
 
 A whole-regulator run stays well under the 2 core-minutes that the plan allows, and

@@ -153,8 +153,10 @@ Run the whole regulator at the typical corner (DC, load step and wake-up):
 
     make typical
 
-Run the tests, as CI does (netlists, the sequencer build, pytest and `signoff run` on
-every configuration in `signoff/`):
+The sign-off configurations in `signoff/` share the cells, the drawn core and the
+benches of `signoff/design/rotlyn.design.toml`. Run the tests, as CI does (netlists, the
+sequencer build, the drawn and extracted core, pytest and `signoff run` on every
+configuration in `signoff/`):
 
     bash .ci/run
 
