@@ -19,7 +19,7 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 
 * taken at the end of a start-up, because a plain operating point can land in the
 * zero-current state
-* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+* klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 .control

@@ -35,7 +35,7 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 * rshunt gives the nodes between two off devices a DC path (3 pA a node at 3.3 V),
 * without which the power-down operating point fails at some cold mismatch samples
 * chgtol=1e-16 carries the npn units through the enable edge at tt and slow
-* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+* klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 keepopinfo klu
 
 .control

@@ -25,7 +25,7 @@ rload vout 0 {1.2 / iload}
 * state 0 at vin (no current anywhere in the reference)
 .ic v(xdut.xtop.gate)={state > 0.5 ? 0 : vdd}
 
-* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+* klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(xdut.xtop.vref)
 .tran 10n 30u

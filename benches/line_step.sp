@@ -12,7 +12,7 @@ xen vdd_ao 0 en_bias en_amp en_pass discharge enables ton=1u
 xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 rload vout 0 {1.2 / iload}
 
-* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+* klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout) v(cmp)
 .tran 10n 70u

@@ -19,7 +19,7 @@ xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 
 * 1 Tohm on every node lets the power-down operating point converge (at most 3.3 pA each),
 * and chgtol=1e-16 carries every mismatch sample through the en_amp edge
-* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+* klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(xdut.xtop.bias_on) v(xdut.xtop.amp_on) v(xdut.xtop.pass_on) v(vout) i(vvin)
 .tran {ramp/1000} {1.2*ramp+20u}

@@ -21,7 +21,7 @@ rload vout 0 1.2k
 
 * 1 Tohm on every node lets the power-down operating point converge (at most 3.3 pA each),
 * and chgtol=1e-16 carries every mismatch sample through the en_amp edge
-* klu: the extracted core's coupling capacitances slow the default solver by about 1.4x
+* klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout)
 .tran 10n 40u

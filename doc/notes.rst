@@ -183,10 +183,10 @@ Extracted dummy units stopped the solver
    commit 78ae8f9), and the case is kept as two rows in signoff/rotlyn_crossed.toml.
 
 Extracted core and the solver
-   The extracted core's coupling capacitances made a whole-regulator dc run about
-   1.4 times slower with the default sparse solver, with the same number of timepoints
-   and iterations. With KLU it runs at the schematic's speed, so the transient benches
-   select KLU.
+   The extracted core made a whole-regulator dc run at tt 2.8 times slower with the
+   default sparse solver (75 s against 27 s, one core each), with the same number of
+   timepoints and iterations. With KLU it runs at about the schematic's speed, so the
+   transient benches and bg_loop select KLU.
 
 Mirror ratio not measured on the extracted core
    bg_mismatch probed the currents of M1 to M3 by device name, and the extracted core
