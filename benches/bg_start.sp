@@ -16,7 +16,9 @@ xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 * 1 Tohm on every node lets the power-down operating point converge (at most 3.3 pA each),
 * and chgtol=1e-16 carries every mismatch sample through the en_amp edge
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
-.options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
+* gmin=1e-11 (10 pS across each junction, 10 pA at 1 V): with the default 1e-12, mismatch
+* seed 12 at slow stopped at the enable edge with "timestep too small" in Q2 unit x412
+.options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 gmin=1e-11
 .save v(xdut.xtop.vref)
 .tran 5n 20u
 

@@ -26,13 +26,16 @@ iprobe 0 fb dc 0 ac {iac}
 
 * a first guess for the solver, the reference's branch nodes and mirror gate among it;
 * the checks below prove where it landed. The op at ff, -20 C and 10 mA failed with the
-* gate guessed at VIN - 1.3 V, and the one at ss with bcs passives at VIN - 1.12 V
+* gate guessed at VIN - 1.3 V, and the one at ss with bcs passives at VIN - 1.12 V.
+* The start-up is guessed released (run high, det and kick low), the state proved below
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fb_ea)=0.6 v(xdut.vref)=0.6 v(xdut.na)=0.66 v(xdut.nb)=0.66
-+ v(xdut.gate)={vdd-1.2}
++ v(xdut.gate)={vdd-1.2} v(xdut.run)={vdd} v(xdut.xstartup.det)=0 v(xdut.xstartup.kick)=0
 
 * the whole regulator's operating point converges only with a shunt on every node;
-* 1 Tohm draws at most 3.3 pA
-.options rshunt=1e12
+* 1 Tohm draws at most 3.3 pA.
+* klu: with the sparse solver the op at ff, -20 C and 10 mA failed gmin stepping, source
+* stepping and the transient op; KLU found it at once (the deck run directly by ngspice)
+.options rshunt=1e12 klu
 
 .control
 op

@@ -181,6 +181,14 @@ Extracted dummy units stopped the solver
    Magic's extraction with selft=0 on every unit (layout/sim_netlist.py). The same
    loop run then gave 80.4 deg and 30.0 dB (``signoff sim`` of loop at that crossing on
    commit 78ae8f9), and the case is kept as two rows in signoff/rotlyn_crossed.toml.
+   After the amplifier and start-up repair below, the loop's op at fast with -20 C
+   failed gmin and source stepping with the sparse solver, and at no load its
+   transient op stopped on a singular matrix at the internal emitter node of dummy
+   unit X768; guessing the start-up's state moved the failure between the two loads.
+   The 76 dummy units, whose four terminals are all on vss and which can pass no
+   current into the circuit, are now left out of the simulated netlist, which let the
+   no-load op converge. At 10 mA it still failed until the loop bench selected KLU,
+   which found it at once (the bench deck run directly by ngspice each time).
 
 Extracted core and the solver
    The extracted core made a whole-regulator dc run at tt 2.8 times slower with the
@@ -212,6 +220,68 @@ Failed measures reported as figures
    branch that printed the figure, so a failed dc run printed vout_v = 0. dc, step,
    quiescent, vin_last, loop, psrr and bg_mismatch now set a flag from a positive test
    and print only when the flag is set.
+
+Start-up peak grew with VIN
+   At fast and -20 C, VREF peaked at 0.856 V with VIN 3.3 V and at 0.700 V with
+   2.0 V (``signoff sim`` of bg_start on commit 12c8578). R4 fed the M27-M28 stack from
+   kick, that is from VIN: the stack carried about 1.3 uA at 2.0 V and 5.8 uA at 3.3 V,
+   kg sat at 1.75 V against 2.24 V, and the injection through R2 was about 47% larger
+   at 3.3 V. Wider M27 and M28 (0.812 V at slow with 3.3 V) and a wider M38 alone
+   (stopped at the enable edge) were the first two attempts. The third went in: R6
+   between the stack's top and kg makes the stack a peaking source, whose output falls
+   by the drop on R6 as its two Vgs rise, and kg now moves by 0.14 V at most from 2.0
+   to 3.3 V at ff and ss, -20 and 85 C (DC sweep of the stack alone), against 0.49 to
+   0.58 V before.
+
+Injection flat with temperature
+   With R6 in, the injection's source voltage ri was 0.78 V at -20 C and 0.84 V at
+   85 C (fast, 3.3 V), while the final current grows about 40% over that span. The
+   injection was too large cold and too small hot: with half the input pair and trial
+   fold sinks, R2 at 1000 um let fast at -20 C peak at 0.745 V, and at 1100 um fast at
+   85 C approached from below and took 5.3 us, and ff with wcs passives, 85 C and
+   2.0 V took 7.7 us (bg_start deck of commit 12c8578, run directly by ngspice with
+   the cell netlists edited). R7, an rhigh resistor (-2300 ppm/K) of about 40% of R2+R7, makes the
+   injection grow with temperature as the final current does.
+
+Bandgap loop four times slower hot than cold
+   bg_loop's unity-gain frequency was 95 kHz at fast (85 C) and 403 kHz at fast with
+   -20 C (CI run of commit 12c8578), and bg_start at fast spent about 3.5 us after
+   release coming down from a 0.73 V peak. The operating point of bg_loop showed the fold
+   sinks M14 and M15 (4u/40u) in triode with fa near 0.2 V, their output conductance
+   (0.49 uS at -20 C, 2.35 uS at 85 C) beside R1, so that the cascodes took only 37%
+   (-20 C) and 14% (85 C) of the pair's signal current. The sinks are now 16u/10u,
+   same area, and the loop runs at 159 kHz hot. Cascodes of 12u/7.5u, same area,
+   reached 341 kHz but left the output stage without headroom at slow: the mirror gate
+   sat at 0.79 V and VREF at 0.630 V.
+
+Second pole of the bandgap loop in the input pair
+   The bandgap loop's phase margin at fast and -20 C was 42.2 deg. A 500 kohm resistor
+   in series with C1 gave 43.4 deg, because C1 is small beside the mirror gate's own
+   capacitance, and four C1 sizes from 0.6 to 1.84 pF had traded start-up time for it.
+   The second pole was the input pair's gate capacitance (3.5 pF each) behind the
+   core's node resistance: with half the pair's area, 750 um2 each, the margin was
+   54.9 deg (bg_loop deck run directly with the cell netlists edited).
+
+Loaded start-up at slow after the temperature repair
+   With R6, R7, the new sinks and M38 at 8u, the detector released about 0.6 us later
+   at slow than before, and the soft-start switch's dip (0.15 V, 1.6 to 2 us to
+   recover) put the loaded start-up at 6.37 us (``signoff sim`` of bg_start at slow
+   before commit). M38 at 16u, a 0.8-branch load, with R2+R7 halved, balances at the
+   same current but arrives sooner: 5.33 us loaded and a 0.644 V peak at slow in the
+   direct run of the bg_start deck.
+
+Timestep too small at the enable edge over mismatch
+   Mismatch seed 12 at slow stopped line_step (CI run of commit 12c8578) and, after the
+   repair above, bg_start at the enable edge (1.007 us) with "timestep too small" in
+   Q2 unit x412. With gmin at 1e-11 S (10 pA at 1 V, against microamperes in the
+   core), the same bg_start sample ran to its end (3.39 us, the deck run directly by
+   ngspice), and both benches carry it.
+
+Amplifier offset after the sinks were widened
+   With the sinks at 16u/10u (160 um2) the amplifier's offset sigma was 0.386 mV
+   against the stretch row's 0.3 mV, and VOUT's sigma 9.60 mV against 10 mV
+   (``signoff run`` before commit); at 24u/15u (360 um2) the offset was 0.314 mV. The
+   sinks are now 32u/20u (640 um2), same W/L.
 
 Drawn core
 ----------

@@ -10,8 +10,9 @@ so it follows VIN ripple} 0 -860 0 0 0.25 0.25 {}
 T {tail 3 uA from the 1 uA bias} 360 -780 0 0 0.2 0.2 {}
 T {M17: a floor of 0.7 to 2.8 uA, so the heavy tail node
 charges before the reference current exists} 1880 -780 0 0 0.2 0.2 {}
-T {input pair: 1500 um2 each in weak inversion at 1.5 uA,
-0.13 mV offset sigma. Body on the tail: with the body on VIN,
+T {input pair: 750 um2 each in weak inversion at about 3 uA.
+At 1500 um2 its gate capacitance behind the core's node resistance
+was the loop's second pole (42 deg at fast and -20 C). Body on the tail: with the body on VIN,
 a 1 us VIN step drew about 2 uA through each gate-to-well
 capacitance out of na and nb, and the drop across R3 turned
 the amplifier the wrong way (VREF sagged to 0.32 V at tt)} 360 -600 0 0 0.2 0.2 {}
@@ -19,7 +20,7 @@ T {folding resistors (260 kohm) carry the fold at start-up,
 before the sink line has charged; 0.06% match adds only 0.05 mV} 360 -380 0 0 0.2 0.2 {}
 T {cascode gates on the tail node, 90 um2 so that
 their Vgs mismatch across R1 and R2 stays near 0.1 mV} 720 -380 0 0 0.2 0.2 {}
-T {load mirror 0.4 to 0.7 uA a side; kept small so that
+T {load mirror 0.2 uA (fast, 85 C) to 0.4 uA (fast, -20 C) a side; kept small so that
 p7 settles ahead of the gate at enable} 720 -780 0 0 0.2 0.2 {}
 T {C1 to VIN sets the unity-gain frequency} 1040 -600 0 0 0.2 0.2 {}
 T {off while en is low} 1040 -780 0 0 0.2 0.2 {}
@@ -41,12 +42,12 @@ C {devices/lab_pin.sym} 340 -750 0 0 {name=l5 lab=vin}
 C {devices/lab_pin.sym} 300 -720 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 340 -690 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 340 -720 0 0 {name=l8 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -520 0 0 {name=M3 l=5u w=300u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -520 0 0 {name=M3 l=5u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 -550 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 220 -520 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 260 -490 0 0 {name=l11 lab=fa}
 C {devices/lab_pin.sym} 260 -520 0 0 {name=l12 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -520 0 0 {name=M4 l=5u w=300u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -520 0 0 {name=M4 l=5u w=150u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -550 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 380 -520 0 0 {name=l14 lab=nax}
 C {devices/lab_pin.sym} 420 -490 0 0 {name=l15 lab=fb}
@@ -101,17 +102,17 @@ C {devices/lab_pin.sym} 1440 -750 0 0 {name=l55 lab=vin}
 C {devices/lab_pin.sym} 1400 -720 0 0 {name=l56 lab=ib}
 C {devices/lab_pin.sym} 1440 -690 0 0 {name=l57 lab=ns}
 C {devices/lab_pin.sym} 1440 -720 0 0 {name=l58 lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -440 0 0 {name=M13 l=40u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -440 0 0 {name=M13 l=20u w=64u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -470 0 0 {name=l59 lab=ns}
 C {devices/lab_pin.sym} 1400 -440 0 0 {name=l60 lab=ns}
 C {devices/lab_pin.sym} 1440 -410 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1440 -440 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -440 0 0 {name=M14 l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -440 0 0 {name=M14 l=20u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -470 0 0 {name=l63 lab=fa}
 C {devices/lab_pin.sym} 1520 -440 0 0 {name=l64 lab=ns}
 C {devices/lab_pin.sym} 1560 -410 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1560 -440 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -440 0 0 {name=M15 l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -440 0 0 {name=M15 l=20u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -470 0 0 {name=l67 lab=fb}
 C {devices/lab_pin.sym} 1640 -440 0 0 {name=l68 lab=ns}
 C {devices/lab_pin.sym} 1680 -410 0 0 {name=l69 lab=vss}
@@ -126,7 +127,11 @@ With the tail scaled from the reference current, the resistors alone
 could not carry a large tail, and both cascodes cut off with the
 mirror gate left floating low. Each side now sinks at least the
 current the pair can send into it} 1420 -620 0 0 0.2 0.2 {}
-T {40 um long for matching, 1.5 uA each} 1540 -380 0 0 0.2 0.2 {}
+T {640 um2 at W/L 1.6, about 1.7 uA each at fast. At 4u/40u they sat in triode
+with fa near 0.2 V and shunted 63% (-20 C) to 86% (85 C) of the pair's
+signal away from the cascodes (op of bg_loop at fast), so the loop
+was four times slower hot than cold. At 160 um2 their mismatch put the
+amplifier's offset sigma at 0.39 mV, at 360 um2 at 0.31 mV} 1540 -380 0 0 0.2 0.2 {}
 T {off while en is low} 1760 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -720 0 0 {name=M17 l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -750 0 0 {name=l75 lab=vin}

@@ -19,9 +19,9 @@ and then holds until en falls (M33 to M35), so a line step that sags
 VREF never drops en_pass; the injection itself stays armed} 860 -500 0 0 0.2 0.2 {}
 T {injection: kick pulls the mirror gate down through M25 and R2,
 and vcasp through R3 so that the cascodes conduct at once.
-M27 and M28 hold the gate of M25 at two Vgs, so the injection
-is near Vgs/R2 at any VIN; all of it is off once released. R2 (520 kohm) slows the gate to about
-0.5 V/us, so the detector's lag carries VREF less far} 860 -220 0 0 0.2 0.2 {}
+M27, M28 and R6 hold the gate of M25 near two Vgs, so the injection
+is near Vgs/(R2+R7), R2+R7 about 270 kohm, at any VIN;
+all of it is off once released} 860 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -1000 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} 40 -970 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -940 0 0 {name=p3 lab=en}
@@ -160,9 +160,9 @@ C {devices/lab_pin.sym} 900 -150 0 0 {name=l99 lab=gate}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l100 lab=kg}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l101 lab=ri}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} 900 -30 0 0 {name=R2 w=0.5e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -30 0 0 {name=R2 w=0.5e-6 l=310e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -60 0 0 {name=l103 lab=ri}
-C {devices/lab_pin.sym} 900 0 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l104 lab=r2m}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -120 0 0 {name=M26 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -150 0 0 {name=l105 lab=vcasp}
 C {devices/lab_pin.sym} 1020 -120 0 0 {name=l106 lab=kick}
@@ -173,10 +173,10 @@ C {devices/lab_pin.sym} 1060 -60 0 0 {name=l109 lab=rc}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l110 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 -150 0 0 {name=R4 w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l111 lab=kick}
-C {devices/lab_pin.sym} 720 -120 0 0 {name=l112 lab=kg}
+C {devices/lab_pin.sym} 720 -120 0 0 {name=l112 lab=kt}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=M27 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -70 0 0 {name=l113 lab=kg}
-C {devices/lab_pin.sym} 680 -40 0 0 {name=l114 lab=kg}
+C {devices/lab_pin.sym} 680 -40 0 0 {name=l114 lab=kt}
 C {devices/lab_pin.sym} 720 -10 0 0 {name=l115 lab=kc}
 C {devices/lab_pin.sym} 720 -40 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=M28 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -247,15 +247,18 @@ C {devices/lab_pin.sym} 1720 -470 0 0 {name=l240 lab=vin}
 C {devices/lab_pin.sym} 1680 -440 0 0 {name=l241 lab=detn}
 C {devices/lab_pin.sym} 1720 -410 0 0 {name=l242 lab=pf}
 C {devices/lab_pin.sym} 1720 -440 0 0 {name=l243 lab=vin}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -340 0 0 {name=M38 l=14u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -340 0 0 {name=M38 l=14u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -370 0 0 {name=l244 lab=pf}
 C {devices/lab_pin.sym} 1680 -340 0 0 {name=l245 lab=gate}
 C {devices/lab_pin.sym} 1720 -310 0 0 {name=l246 lab=gate}
 C {devices/lab_pin.sym} 1720 -340 0 0 {name=l247 lab=vin}
-T {fade: M38 is a diode load of 0.4 branch on the gate while
-kick is high, so the injection (near Vgs/R2) and the load balance
-near the final current at every corner and the gate slows down
-before det releases instead of overshooting by its lag} 1760 -460 0 0 0.2 0.2 {}
+T {fade: M38 is a diode load of 0.8 branch on the gate while
+kick is high, so the injection and the load balance near the
+final current at every corner and the gate slows down before det
+releases instead of overshooting by its lag. Twice the load and
+twice the injection of the first repair (8u, about 550 kohm) reach
+the same balance sooner: bg_start at slow 3.3 us and 0.64 V peak
+against 4.8 us and 0.73 V} 1760 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -120 0 0 {name=M37 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -150 0 0 {name=l248 lab=ib_bga}
 C {devices/lab_pin.sym} 1680 -120 0 0 {name=l249 lab=kg}
@@ -267,3 +270,17 @@ C {devices/lab_pin.sym} 1720 0 0 0 {name=l253 lab=vss}
 T {M37 and R5 bias the bandgap amplifier with about 0.5 uA while kick
 is high. Its own bias follows the branch current and reached the
 fold only after release, so the gate ran on for 0.5 us unheld} 1760 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 -150 0 0 {name=R6 w=0.5e-6 l=250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 560 -180 0 0 {name=l254 lab=kt}
+C {devices/lab_pin.sym} 560 -120 0 0 {name=l255 lab=kg}
+C {sg13g2_pr/rhigh.sym} 900 90 0 0 {name=R7 w=0.5e-6 l=36e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 60 0 0 {name=l256 lab=r2m}
+C {devices/lab_pin.sym} 900 120 0 0 {name=l257 lab=vss}
+T {R6 (130 kohm) turns the M27-M28 stack into a peaking
+source: kg rises with the stack current by two Vgs and
+falls by the drop on R6: from VIN 2.0 to 3.3 V, kg moves
+by 0.14 V at most at ff and ss, -20 and 85 C, and by 0.49
+to 0.58 V with no R6 (DC sweep of the stack alone)} 440 -260 0 0 0.2 0.2 {}
+T {R7 (rhigh, -2300 ppm/K) is about 40% of R2+R7, so the
+injection grows with temperature as the final current does;
+with rppd alone it fell short hot and overshot cold} 940 60 0 0 0.2 0.2 {}

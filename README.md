@@ -135,12 +135,12 @@ wiring and spacing on every undrawn block except the capacitor array.
 |---|---|---|
 | bandgap_core | drawn | 65,653 |
 | output_cap | 24 cap_cmim of 75 um x 75 um at a 77 um pitch | 142,300 |
-| bandgap_amp | 300u/5u input pair, two 1000 um rppd folding resistors, R3 | 18,000 |
+| bandgap_amp | 150u/5u input pair, 32u/20u fold sinks, two 1000 um rppd folding resistors, R3 | 18,000 |
 | error_amp | two 58 um cap_cmim, four 642 um rppd, the rest of the amplifier | 15,000 |
-| startup_bias | rppd R1 to R4 (3,200 um of 0.5 um strip), 400 um long pull-ups | 8,000 |
+| startup_bias | rppd R1 to R6 (4,760 um of 0.5 um strip), rhigh R7, 400 um long pull-ups | 12,000 |
 | pass_stage | 1.2 mm hv PMOS in 120 fingers, discharge, rppd divider | 5,000 |
 | power_good, level shifters, sequencer | comparator, three shifters, about 200 standard cells | 6,000 |
-| total | | about 260,000 (0.26 mm2, about 510 um x 510 um) |
+| total | | about 264,000 (0.26 mm2, about 514 um x 514 um) |
 
 ## Setting up and running
 
