@@ -245,7 +245,7 @@ Injection flat with temperature
 
 Bandgap loop four times slower hot than cold
    bg_loop's unity-gain frequency was 95 kHz at fast (85 C) and 403 kHz at fast with
-   -20 C (CI run of commit 12c8578), and bg_start at fast spent about 3.5 us after
+   -20 C (bg_loop on the design of commit 12c8578), and bg_start at fast spent about 3.5 us after
    release coming down from a 0.73 V peak. The operating point of bg_loop showed the fold
    sinks M14 and M15 (4u/40u) in triode with fa near 0.2 V, their output conductance
    (0.49 uS at -20 C, 2.35 uS at 85 C) beside R1, so that the cascodes took only 37%
@@ -271,7 +271,7 @@ Loaded start-up at slow after the temperature repair
    direct run of the bg_start deck.
 
 Timestep too small at the enable edge over mismatch
-   Mismatch seed 12 at slow stopped line_step (CI run of commit 12c8578) and, after the
+   Mismatch seed 12 at slow stopped line_step (signoff run of commit a2c978e) and, after the
    repair above, bg_start at the enable edge (1.007 us) with "timestep too small" in
    Q2 unit x412. With gmin at 1e-11 S (10 pA at 1 V, against microamperes in the
    core), the same bg_start sample ran to its end (3.39 us, the deck run directly by
