@@ -18,7 +18,11 @@ xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 * gmin=1e-11 (10 pS across each junction, 10 pA at 1 V): with the default 1e-12, mismatch
 * seed 12 at slow stopped at the enable edge with "timestep too small" in Q2 unit x412
-.options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 gmin=1e-11
+* cshunt=1e-17 (10 aF on every node, against tens of fF on the core's nodes): with gmin alone,
+* seed 10 at slow stopped the same way at 1.0057 us while the enable buffers switched, with
+* every core node still within 2.2 mV of ground; the device-internal nodes that carry no
+* capacitance of their own then get some, and the same sample runs to its end
+.options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 gmin=1e-11 cshunt=1e-17
 .save v(xdut.xtop.vref)
 .tran 5n 20u
 

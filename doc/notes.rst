@@ -277,6 +277,22 @@ Timestep too small at the enable edge over mismatch
    core), the same bg_start sample ran to its end (3.39 us, the deck run directly by
    ngspice), and both benches carry it.
 
+   It did not hold: the CI run of commit 7e6b99a stopped bg_start's mismatch sample 10
+   at slow the same way, at 1.0057 us, while the kit buffers of the enables switched and
+   every node of the core was still within 2.2 mV of ground. The deck of that sample
+   failed alike with itl4=40 and with gmin at 1e-10, and ran to its end with
+   abstol=1e-10, vntol=1e-5, method=trap, without KLU, without chgtol, or without the
+   hbt mismatch. abstol=1e-10 then stopped seeds 2 and 14 instead, so each of these
+   moves the failure to other samples by changing the time steps rather than removing
+   it. Newton failed there even at the smallest step, which points at nodes with no
+   capacitance of their own (the device-internal nodes of the npn units and of the
+   resistors) jumping inside an iteration. bg_start now puts 10 aF on every node
+   (cshunt=1e-17), against tens of fF on the core's nodes: sample 10 at slow, and seeds
+   2 and 14 that failed with abstol=1e-10, ran to their ends, and ``signoff sim`` of
+   bg_start at slow before commit ran all 30 samples (3.381 to 3.906 us) with the
+   nominal figures unchanged (3.417 us, 5.496 us loaded). line_step, which passed its
+   30 samples in the same CI run, does not carry it.
+
 Amplifier offset after the sinks were widened
    With the sinks at 16u/10u (160 um2) the amplifier's offset sigma was 0.386 mV
    against the stretch row's 0.3 mV, and VOUT's sigma 9.60 mV against 10 mV
