@@ -28,8 +28,22 @@ iprobe 0 fb dc 0 ac {iac}
 * the checks below prove where it landed. The op at ff, -20 C and 10 mA failed with the
 * gate guessed at VIN - 1.3 V, and the one at ss with bcs passives at VIN - 1.12 V.
 * The start-up is guessed released (run high, det and kick low), the state proved below
+* the bias lines, the amplifiers' inner nodes and the start-up's released nodes, read from
+* the running operating points at tt, slow and fast with -20 C (those near VIN as offsets
+* from it): without them the op at ff, -20 C, 3.3 V and 10 mA failed gmin stepping,
+* source stepping and the transient op (make crossings on commit c2ef676)
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fb_ea)=0.6 v(xdut.vref)=0.6 v(xdut.na)=0.66 v(xdut.nb)=0.66
 + v(xdut.gate)={vdd-1.2} v(xdut.run)={vdd} v(xdut.xstartup.det)=0 v(xdut.xstartup.kick)=0
++ v(xdut.ib_bga)={vdd-1.05} v(xdut.ib_ea)={vdd-0.95} v(xdut.ib_pg)={vdd-0.92}
++ v(xdut.vcasp)={vdd-1.67} v(xdut.xcore.nq2)=0.6 v(xdut.xcore.d1)={vdd-0.84}
++ v(xdut.xcore.d2)={vdd-0.84} v(xdut.xcore.d3)={vdd-0.84}
++ v(xdut.xbgamp.fa)=0.3 v(xdut.xbgamp.fb)=0.3 v(xdut.xbgamp.ns)=0.7 v(xdut.xbgamp.tail)=1.35
++ v(xdut.xbgamp.p7)={vdd-1.1} v(xdut.xbgamp.nax)=0.66
++ v(xdut.xea.fold_left)=0.35 v(xdut.xea.fold_right)=0.35 v(xdut.xea.mirror)=0.85
++ v(xdut.xea.ncasc)=1.1 v(xdut.xea.tail)=1.3 v(xdut.xea.pbias)={vdd-0.95}
++ v(xdut.xea.pcasc)={vdd-1.12} v(xdut.xea.top_left)={vdd-0.25} v(xdut.xea.top_right)={vdd-0.25}
++ v(xdut.xstartup.delay)={vdd} v(xdut.xstartup.detn)={vdd} v(xdut.xstartup.k1)={vdd}
++ v(xdut.xstartup.n0)=0.8 v(xdut.xstartup.s)=1.2
 
 * the whole regulator's operating point converges only with a shunt on every node;
 * 1 Tohm draws at most 3.3 pA.

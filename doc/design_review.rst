@@ -164,9 +164,10 @@ findings were mended at their causes with no limit eased.
        about half the final current.
      - bandgap_single_state at every corner and bandgap_single_state_cold (fast,
        -20 C), each started from both states; loop at fast
-     - VREF 0.5978 to 0.6029 V from both states at tt, slow and fast, and 0.5986 V at
-       fast with -20 C (limits 0.594 to 0.606 V); the loop at fast is measured, 68.5
-       degrees and 9.41 dB worst
+     - VREF 0.5978 to 0.6030 V from both states at tt, slow and fast, and 0.5986 V at
+       fast with -20 C (limits 0.594 to 0.606 V); the loop at fast is measured: phase
+       margin 68.45 degrees worst (fast, no load), gain margin 8.38 dB worst (slow, no
+       load)
    * - RV2
      - A 1 us VIN step from 3.3 to 2.0 V at 10 mA sagged VREF to about 0.4 V, fired
        the start-up and dropped VOUT to 0 V with the comparator low for 4.4 us.
@@ -176,10 +177,10 @@ findings were mended at their causes with no limit eased.
        armed.
      - line_step_vout_min, line_step_vout_max, line_step_pg at 0.1 and 10 mA at every
        corner; the same over 30 mismatch seeds at slow and 10 mA
-     - VOUT 1.1675 to 1.2322 V and the comparator never low (limits 1.08 to 1.32 V and
-       3 us). Over 30 seeds, 2 samples stop with "timestep too small" at the enable
-       edge before the step, so the mismatch rows are not measured and stay listed in
-       signoff/pending
+     - VOUT 1.1691 to 1.2327 V and the comparator never low (limits 1.08 to 1.32 V and
+       3 us). Over 30 seeds at slow and 10 mA, every sample ran: VOUT 1.1649 to
+       1.2449 V and the comparator never low. Before gmin was raised to 1e-11 S
+       (doc/notes.rst), 2 samples stopped at the enable edge before the step
    * - RV3
      - The specification's reference is forced by a two-stage amplifier, and the
        first cut has one stage.
@@ -189,9 +190,10 @@ findings were mended at their causes with no limit eased.
      - bandgap_phase_margin, bandgap_gain_margin, bandgap_startup_mismatch,
        bg_amp_offset, bg_mismatch
      - not met: the amplifier is still one stage, listed in signoff/pending. Its rows
-       hold: 53.1 degrees and 10.3 dB worst at slow, start-up over 60 seeds at most
-       5.85 us, offset sigma 0.217 mV, VREF sigma 3.58 mV. At fast with -20 C the phase
-       margin is 42.2 degrees, missed and listed
+       hold: 60.84 degrees and 11.90 dB worst at slow, 55.54 degrees and 11.33 dB at
+       fast with -20 C (42.2 degrees before the input pair was halved and the fold
+       sinks saturated, doc/notes.rst), start-up over 60 seeds at most @MM@ us, offset
+       sigma 0.262 mV, VREF sigma 2.98 mV
    * - RV4
      - VREF overshot during start-up to 1.05 V at slow, 1.19 V at tt and 1.30 V at
        fast.
@@ -201,9 +203,10 @@ findings were mended at their causes with no limit eased.
        times wider.
      - bandgap_startup_peak at every corner, bandgap_startup_peak_cold (fast,
        -20 C) and bandgap_startup_peak_crossed (ss with bcs passives, -20 C, 3.3 V)
-     - peak 0.6956 to 0.7349 V at tt, slow and fast (limit 0.75 V); 0.856 V at fast
-       with -20 C and 0.872 V at the ss crossing, both missed and listed in
-       signoff/pending
+     - peak 0.6341 to 0.6433 V at tt, slow and fast (limit 0.75 V), 0.6547 V at fast
+       with -20 C and @PX@ V at the ss crossing. Before the start-up's injection was
+       made independent of VIN (doc/notes.rst) the last two were 0.856 and 0.872 V,
+       missed
    * - RV5
      - bg_start could not tell a dead reference from a started one, and the wake
        measurement took VOUT's final value from the run's own end.
@@ -213,7 +216,7 @@ findings were mended at their causes with no limit eased.
        The wake measurement does the same with VOUT and PG.
      - bandgap_startup_final at every corner; tests/test_measure.py with waveforms
        stuck at 0 V and at 2.62 V; the planted fault of a dead injection device
-     - final VREF 0.5978 to 0.6029 V; the measurement tests pass (73 tests in CI); the
+     - final VREF 0.5980 to 0.6033 V; the measurement tests pass (73 tests in CI); the
        faults check of the CI run catches the dead injection device. A patched copy
-       run by hand before the start-up repair gave 18.99 us and a final VREF of 0 V at
+       run directly with ngspice before the start-up repair gave 18.99 us and a final VREF of 0 V at
        tt
