@@ -118,6 +118,300 @@ Results
 -------
 
 The figures below come from one call of ``python3 scripts/crossings.py -j 3`` (the
+command of ``make crossings`` with three runs at once) on commit c2ef676, started on
+2026-12-25 at 13:40:47 UTC and ended at 14:12:07 UTC (31 min for 50 runs, with the
+machine otherwise idle), with its run folders under ``build/signoff/cross``. 48 runs
+passed every row; the two loop runs at 10 mA listed under Failures below stopped in
+the operating point. ``benches/loop.sp`` then got its wider first guess (commit
+271d028), and the ten loop runs were repeated with
+``python3 scripts/crossings.py -j 5 --bench loop`` on that deck (14:17 to 14:21 UTC):
+all ten passed, and the eight that had converged before gave the same figures to the
+last printed digit. The loop figures below are from that repeat. The bandgap core is
+simulated from its extraction, as in sign-off, and every other block from its
+schematic. Mismatch is off in every run. Every figure meets its row's limit.
+
+Level shifter
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - rise (ns)
+     - fall (ns)
+   * - ss_85c_2v0
+     - 39.48
+     - 2.503
+   * - ff_m20c_3v3
+     - 11.784
+     - 0.84
+   * - ff_85c_2v0
+     - 30.069
+     - 1.439
+   * - ff_wcs_85c_2v0
+     - 32.827
+     - 1.554
+   * - ss_bcs_m20c_3v3
+     - 13.992
+     - 1.323
+
+Output voltage
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - VOUT at 0.1 mA (V)
+     - VOUT at 10 mA (V)
+   * - ss_85c_2v0
+     - 1.2012
+     - 1.2011
+   * - ff_m20c_3v3
+     - 1.2014
+     - 1.2013
+   * - ff_85c_2v0
+     - 1.2013
+     - 1.2012
+   * - ff_wcs_85c_2v0
+     - 1.2089
+     - 1.2089
+   * - ss_bcs_m20c_3v3
+     - 1.1981
+     - 1.198
+
+Regulation loop
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase margin, no load (deg)
+     - gain margin, no load (dB)
+     - phase margin, 10 mA (deg)
+     - gain margin, 10 mA (dB)
+   * - ss_85c_2v0
+     - 70.674
+     - 9.272
+     - 80.599
+     - 31.232
+   * - ff_m20c_3v3
+     - 70.82
+     - 8.548
+     - 81.084
+     - 30.616
+   * - ff_85c_2v0
+     - 69.914
+     - 9.3
+     - 80.411
+     - 31.17
+   * - ff_wcs_85c_2v0
+     - 71.148
+     - 9.258
+     - 81.24
+     - 31.622
+   * - ss_bcs_m20c_3v3
+     - 70.138
+     - 8.589
+     - 80.384
+     - 30.029
+
+Bandgap start-up
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - settling (us)
+     - VREF final (V)
+     - VREF peak (V)
+   * - ss_85c_2v0
+     - 5.055
+     - 0.60035
+     - 0.6004
+   * - ff_m20c_3v3
+     - 4.519
+     - 0.60046
+     - 0.6615
+   * - ff_85c_2v0
+     - 3.232
+     - 0.60038
+     - 0.6004
+   * - ff_wcs_85c_2v0
+     - 3.781
+     - 0.60423
+     - 0.6044
+   * - ss_bcs_m20c_3v3
+     - 3.393
+     - 0.59879
+     - 0.649
+
+Load step
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - undershoot (mV)
+     - comparator low (us)
+   * - ss_85c_2v0
+     - 37.623
+     - 0
+   * - ff_m20c_3v3
+     - 25.825
+     - 0
+   * - ff_85c_2v0
+     - 36.79
+     - 0
+   * - ff_wcs_85c_2v0
+     - 38.755
+     - 0
+   * - ss_bcs_m20c_3v3
+     - 25.538
+     - 0
+
+Wake-up, no load
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wake-up (us)
+     - VOUT peak (V)
+   * - ss_85c_2v0
+     - 18.996
+     - 1.2012
+   * - ff_m20c_3v3
+     - 18.995
+     - 1.2014
+   * - ff_85c_2v0
+     - 18.995
+     - 1.2014
+   * - ff_wcs_85c_2v0
+     - 19.995
+     - 1.209
+   * - ss_bcs_m20c_3v3
+     - 18.996
+     - 1.1981
+
+Line step, 10 mA
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - VOUT lowest (V)
+     - VOUT highest (V)
+     - comparator low (us)
+   * - ss_85c_2v0
+     - 1.1725
+     - 1.2302
+     - 0
+   * - ff_m20c_3v3
+     - 1.1795
+     - 1.2237
+     - 0
+   * - ff_85c_2v0
+     - 1.1723
+     - 1.2301
+     - 0
+   * - ff_wcs_85c_2v0
+     - 1.1777
+     - 1.2395
+     - 0
+   * - ss_bcs_m20c_3v3
+     - 1.1779
+     - 1.2193
+     - 0
+
+Bandgap loop
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - phase margin (deg)
+     - gain margin (dB)
+     - tail headroom (V)
+     - mirror headroom (V)
+   * - ss_85c_2v0
+     - 74.128
+     - 17.592
+     - 0.869
+     - 0.98569
+   * - ff_m20c_3v3
+     - 52.713
+     - 10.716
+     - 1.9406
+     - 0.79644
+   * - ff_85c_2v0
+     - 72.044
+     - 16.696
+     - 0.96562
+     - 0.96308
+   * - ff_wcs_85c_2v0
+     - 70.526
+     - 16.035
+     - 0.96363
+     - 0.92522
+   * - ss_bcs_m20c_3v3
+     - 58.625
+     - 11.989
+     - 1.8404
+     - 0.87078
+
+A call with ``--corner`` also runs each row's own ``at`` values. At the three 85 C
+crossings the cold rows ran at -20 C as well (ss, ff and ff with wcs passives, each at
+2.0 V): bg_start peaked at 0.6126, 0.6813 and 0.707 V (limit 0.75 V) and settled in
+2.973, 3.702 and 4.175 us; bg_loop gave 62.577, 59.955 and 57.995 deg and 12.404,
+11.689 and 11.172 dB; loop with no load 71.437, 70.769 and 71.934 deg and 8.429, 8.423
+and 8.386 dB, and at 10 mA 81.13, 80.948 and 81.714 deg (the last from the repeat). At
+the two -20 C crossings the hot row ran at 85 C: bg_start settled in 5.15 us (ff, 3.3 V)
+and 3.922 us (ss with bcs passives, 3.3 V). These runs are none of the five crossings.
+
+Failures of this call
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - row
+     - figure
+     - limit
+     - what became of it
+   * - ff_m20c_3v3
+     - phase_margin, loop_gain_margin (10 mA)
+     - no figure: the operating point failed gmin stepping, source stepping and the
+       transient op, with NaN on every node
+     - at least 45 deg and 6 dB
+     - mended in the bench: the loop deck's first guess now holds the bias lines, the
+       amplifiers' inner nodes and the start-up's released nodes, and the repeat gave
+       81.084 deg and 30.616 dB. The locked corners' loop rows are in CI
+   * - ff MOS with wcs passives, -20 C, 2.0 V, 10 mA (the cold row's temperature at
+       ff_wcs_85c_2v0)
+     - phase_margin_cold, loop_gain_margin_cold
+     - no figure, the same failure
+     - at least 45 deg and 6 dB
+     - mended by the same guess: 81.714 deg and 30.23 dB in the repeat; none of the
+       five crossings, so not kept
+
+The kept cases of the earlier calls are all met in this call: the loop at
+ss_bcs_m20c_3v3 (70.138 deg and 8.589 dB with no load), bg_start at ff_wcs_85c_2v0
+(3.781 us, against 6.091 us before the start-up's injection was made independent of
+VIN) and its peak at ss_bcs_m20c_3v3 (0.649 V, against 0.872 V), and at the locked
+corners' kept rows the README's results table gives the CI run's figures.
+
+Earlier calls
+-------------
+
+The figures below come from one call of ``python3 scripts/crossings.py -j 3`` (the
 command of ``make crossings`` with three runs at once) on commit 0e7de23, started on
 2026-12-25 at 06:15 UTC and ended at 06:35 UTC, with its run folders under
 ``build/signoff/cross``. The bg_loop runs started at 06:34 UTC, after commits e413dd9
@@ -133,8 +427,8 @@ crossing as well. Those extra runs are listed under Failures where they failed, 
 otherwise left out of the tables, except at the two -20 C crossings where they are the
 same run.
 
-Level shifter
-~~~~~~~~~~~~~
+Level shifter (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +458,8 @@ Level shifter
      - 1.323
      - 0.1 min
 
-Output voltage at 0.1 mA
-~~~~~~~~~~~~~~~~~~~~~~~~
+Output voltage at 0.1 mA (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +483,8 @@ Output voltage at 0.1 mA
      - 1.1981
      - 0.8 min
 
-Output voltage at 10 mA
-~~~~~~~~~~~~~~~~~~~~~~~
+Output voltage at 10 mA (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +508,8 @@ Output voltage at 10 mA
      - 1.198
      - 1.0 min
 
-Regulation loop, no load
-~~~~~~~~~~~~~~~~~~~~~~~~
+Regulation loop, no load (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +539,8 @@ Regulation loop, no load
      - 8.589
      - 0.8 min
 
-Regulation loop, 10 mA
-~~~~~~~~~~~~~~~~~~~~~~
+Regulation loop, 10 mA (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +570,8 @@ Regulation loop, 10 mA
      - 30.029
      - 1.0 min
 
-Bandgap start-up
-~~~~~~~~~~~~~~~~
+Bandgap start-up (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The start-up was repaired after the call above, so bg_start was run again with
 ``python3 scripts/crossings.py -j 5 --bench bg_start`` on commit 3a28896, started on
@@ -351,8 +645,8 @@ The earlier figures, from the call of commit 0e7de23 before the start-up repair,
      - 1.5906
      - 1.1 min
 
-Load step
-~~~~~~~~~
+Load step (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +676,8 @@ Load step
      - 0
      - 1.5 min
 
-Wake-up, no load
-~~~~~~~~~~~~~~~~
+Wake-up, no load (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -413,8 +707,8 @@ Wake-up, no load
      - 1.1981
      - 4.0 min
 
-Line step, 10 mA
-~~~~~~~~~~~~~~~~
+Line step, 10 mA (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -450,8 +744,8 @@ Line step, 10 mA
      - 0
      - 1.2 min
 
-Bandgap loop
-~~~~~~~~~~~~
+Bandgap loop (earlier calls)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -493,10 +787,10 @@ Bandgap loop
      - 0.87077
      - 0.7 min
 
-Failures
---------
+Failures of the earlier calls
+-----------------------------
 
-Each failure of the runs above, with what became of it:
+Each failure of the earlier calls, with what became of it:
 
 .. list-table::
    :header-rows: 1

@@ -192,7 +192,7 @@ findings were mended at their causes with no limit eased.
      - not met: the amplifier is still one stage, listed in signoff/pending. Its rows
        hold: 60.84 degrees and 11.90 dB worst at slow, 55.54 degrees and 11.33 dB at
        fast with -20 C (42.2 degrees before the input pair was halved and the fold
-       sinks saturated, doc/notes.rst), start-up over 60 seeds at most @MM@ us, offset
+       sinks saturated, doc/notes.rst), start-up over 60 seeds at most 4.35 us, offset
        sigma 0.262 mV, VREF sigma 2.98 mV
    * - RV4
      - VREF overshot during start-up to 1.05 V at slow, 1.19 V at tt and 1.30 V at
@@ -204,7 +204,7 @@ findings were mended at their causes with no limit eased.
      - bandgap_startup_peak at every corner, bandgap_startup_peak_cold (fast,
        -20 C) and bandgap_startup_peak_crossed (ss with bcs passives, -20 C, 3.3 V)
      - peak 0.6341 to 0.6433 V at tt, slow and fast (limit 0.75 V), 0.6547 V at fast
-       with -20 C and @PX@ V at the ss crossing. Before the start-up's injection was
+       with -20 C and 0.649 V at the ss crossing. Before the start-up's injection was
        made independent of VIN (doc/notes.rst) the last two were 0.856 and 0.872 V,
        missed
    * - RV5

@@ -293,11 +293,30 @@ Timestep too small at the enable edge over mismatch
    nominal figures unchanged (3.417 us, 5.496 us loaded). line_step, which passed its
    30 samples in the same CI run, does not carry it.
 
+Loop operating point lost at ff, -20 C, 3.3 V and 10 mA
+   ``make crossings`` on commit c2ef676 (doc/crossings.rst) stopped the loop bench at
+   ff_m20c_3v3 with 10 mA, and at ff with wcs passives, -20 C, 2.0 V and 10 mA: the
+   operating point failed gmin stepping, source stepping and the transient op, with NaN
+   on every node, where the same bench on the design before the reference repairs had
+   converged. The deck's first guess named only the output, the reference's branch
+   nodes, the mirror gate and the start-up's run, det and kick; the reference
+   amplifier's new fold and tail nodes, the bias lines and the start-up's inner nodes
+   were left to the solver. The full running operating point of fast with -20 C and
+   10 mA, given as the guess, converged at ff_m20c_3v3 at once (VREF 0.6002 V, VOUT
+   1.2013 V). The deck now guesses 28 more nodes, read from the running operating
+   points at tt, slow and fast with -20 C, those near VIN as offsets from it; both
+   failing runs then converged, and the eight other loop runs of the crossings gave
+   the same figures as before to the last printed digit.
+
 Amplifier offset after the sinks were widened
    With the sinks at 16u/10u (160 um2) the amplifier's offset sigma was 0.386 mV
    against the stretch row's 0.3 mV, and VOUT's sigma 9.60 mV against 10 mV
    (``signoff run`` before commit); at 24u/15u (360 um2) the offset was 0.314 mV. The
-   sinks are now 32u/20u (640 um2), same W/L.
+   sinks are now 32u/20u (640 um2), same W/L. With them the offset sigma is 0.262 mV
+   and VOUT's sigma 9.34 mV (CI run of commit 271d028), against 7.82 mV before the
+   reference repairs: met, with the thinnest margin of any row (7%). The 30-sample
+   estimate of a sigma itself has a spread of about 13%, so this row is the first to
+   watch when the amplifier or the core changes again.
 
 Drawn core
 ----------

@@ -34,6 +34,32 @@ benches select KLU.
    * - ``python3 scripts/crossings.py -j 3`` (the runs of ``make crossings``, three at
        once) on commit 0e7de23
      - 20.4 min for 50 runs
+   * - the same on commit c2ef676, with the machine otherwise idle
+     - 31.3 min for 50 runs (1880 s); the wake runs took about 6 min each
 
-A whole-regulator run stays well under the 2 core-minutes that the plan allows, and
-CI stays under its 30-minute aim.
+The same day the machine ran slower than when the figures above were taken: the dc
+deck at tt (1 mA, 40 us) took 54 s of one core with the machine otherwise idle, against
+24.6 s on commit 8b0e1c3, and bg_start at tt took 58 s with and 59 s without its
+cshunt, so that option costs nothing measurable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time
+   * - CI run of commit 7e6b99a (``bash .ci/run`` on a clean clone, empty HOME), which
+       failed on one bg_start mismatch sample
+     - 1402 s in all; spec of rotlyn 1298 s
+   * - CI run of commit 271d028 (the same, green)
+     - 2357 s in all (39.3 min); spec of rotlyn 2146 s, of it in core-seconds bg_start
+       4555 (69 runs), line_step 4546 (36), dc 3102 (43), wake 2268 (6)
+
+The second run is over CI's 30-minute aim. Its benches are those of the first apart
+from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
+loop runs took 293 core-seconds in all), so the difference points at the machine's
+speed, which was not measured during the first run. The bench set was not cut to meet
+the aim, because every sample count in it is one that a row names.
+
+A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
+the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a and not in
+the run of 271d028.
