@@ -18,19 +18,30 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 .control
-* the mirror's branch currents are not probed: the extracted core keeps no device
-* names, so the stretch row bg_mirror gets no figure
+* the mirror's branch currents from its devices in the extraction of the drawn core, which
+* names them by position: M1 (drain d1) is x223 and x311, M2 (d2) x55 and x132, M3 (d3,
+* feeding R4) x213 and x359, two 10 um fingers each. The extraction orients the fingers
+* both ways, so each current is taken by its size. A redrawn core renumbers them, and the
+* saves below then find no device and the run stops without a figure
 save v(vref) v(na) v(nb) v(run) v(vin)
+save @n.xcore.x223.nsg13_hv_pmos[ids] @n.xcore.x311.nsg13_hv_pmos[ids]
+save @n.xcore.x55.nsg13_hv_pmos[ids] @n.xcore.x132.nsg13_hv_pmos[ids]
+save @n.xcore.x213.nsg13_hv_pmos[ids] @n.xcore.x359.nsg13_hv_pmos[ids]
 tran 10n 15u
 let last = length(v(vref)) - 1
+let i_a = abs(@n.xcore.x223.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.x311.nsg13_hv_pmos[ids][last])
+let i_b = abs(@n.xcore.x55.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.x132.nsg13_hv_pmos[ids][last])
+let i_r = abs(@n.xcore.x213.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.x359.nsg13_hv_pmos[ids][last])
 let vr = v(vref)[last]
 let vos = (v(na)[last] - v(nb)[last]) * 1e3
+let mirror = (2 * i_r / (i_a + i_b) - 1) * 100
 meas tran vref_early avg v(vref) from=13u to=14u
 let started = 0
-let started = v(run)[last] gt 0.5 * v(vin)[last] & abs(vr - 0.6) lt 0.05 & abs(vr - vref_early) lt 1e-4
+let started = v(run)[last] gt 0.5 * v(vin)[last] & abs(vr - 0.6) lt 0.05 & i_a gt 1u & abs(vr - vref_early) lt 1e-4
 if started
   echo "vref_v = $&vr"
   echo "vos_mv = $&vos"
+  echo "mirror_pct = $&mirror"
 else
   echo "error: the bandgap did not start and settle"
 end

@@ -203,6 +203,14 @@ Mirror ratio not measured on the extracted core
    unmeasured. Its last figure, 0.156% sigma at tt, is from the schematics in the CI
    run of commit 8b0e1c3, before the reference repairs.
 
+   With the core's devices frozen, the bench takes the mirror's currents from the six
+   fingers by their positional names in the extraction (M1 is x223 and x311, M2 x55 and
+   x132, M3 x213 and x359), each by its size because the extraction orients fingers
+   both ways; a redrawn core that renumbers them leaves the saves without a device,
+   and the run stops without a figure. ``signoff sim`` of bg_mismatch at tt before
+   commit gave 0.179% sigma over 30 samples (stretch limit 0.3%), with VREF's sigma
+   (2.98 mV) and the offset's (0.262 mV) unchanged.
+
 Loop operating point at two kept crossings
    With the gate guessed at VIN - 1.12 V, the loop's op at ss with bcs passives,
    -20 C, 3.3 V and 10 mA failed after the start-up repair, and with VIN - 1.3 V the
