@@ -46,7 +46,9 @@ core extracted.
        bg_mirror_headroom from bg_loop's operating point
      - offset sigma 0.266 mV, mirror ratio sigma 0.156% (both from a signoff sim
        of bg_mismatch, 30 seeds at tt); tail 0.41 V and mirror 0.78 V of headroom
-       at slow
+       at slow. With the core extracted and the reference repaired (CI run of
+       e8470f9): offset sigma 0.262 mV, mirror ratio sigma 0.179%, tail 0.56 V and
+       mirror 0.78 V of headroom at slow
    * - DR4
      - With VDD_AO absent the shifters could power up on and enable the regulator.
      - high

@@ -53,13 +53,16 @@ cshunt, so that option costs nothing measurable.
    * - CI run of commit 271d028 (the same, green)
      - 2357 s in all (39.3 min); spec of rotlyn 2146 s, of it in core-seconds bg_start
        4555 (69 runs), line_step 4546 (36), dc 3102 (43), wake 2268 (6)
+   * - CI run of commit e8470f9 (the same, green; bg_mismatch also saves six device
+       currents)
+     - 2317 s in all (38.6 min); spec of rotlyn 2094 s
 
-The second run is over CI's 30-minute aim. Its benches are those of the first apart
-from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
+The last two runs are over CI's 30-minute aim. The run of 271d028 used the benches of
+the run of 7e6b99a apart from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
 loop runs took 293 core-seconds in all), so the difference points at the machine's
-speed, which was not measured during the first run. The bench set was not cut to meet
+speed, which was not measured during the run of 7e6b99a. The bench set was not cut to meet
 the aim, because every sample count in it is one that a row names.
 
 A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
 the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a and not in
-the run of 271d028.
+the runs of 271d028 and e8470f9.
