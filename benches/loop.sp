@@ -27,8 +27,8 @@ iprobe 0 fb dc 0 ac {iac}
 * a first guess for the solver, the reference's branch nodes and mirror gate among it;
 * the checks below prove where it landed. The op at ff, -20 C and 10 mA failed with the
 * gate guessed at VIN - 1.3 V, and the one at ss with bcs passives at VIN - 1.12 V.
-* The start-up is guessed released (run high, det and kick low), the state proved below
-* the bias lines, the amplifiers' inner nodes and the start-up's released nodes, read from
+* The start-up is guessed released (run high, det and kick low), the state proved below.
+* The bias lines, the amplifiers' inner nodes and the start-up's released nodes, read from
 * the running operating points at tt, slow and fast with -20 C (those near VIN as offsets
 * from it): without them the op at ff, -20 C, 3.3 V and 10 mA failed gmin stepping,
 * source stepping and the transient op (make crossings on commit c2ef676)

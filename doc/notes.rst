@@ -257,8 +257,8 @@ Bandgap loop four times slower hot than cold
    release coming down from a 0.73 V peak. The operating point of bg_loop showed the fold
    sinks M14 and M15 (4u/40u) in triode with fa near 0.2 V, their output conductance
    (0.49 uS at -20 C, 2.35 uS at 85 C) beside R1, so that the cascodes took only 37%
-   (-20 C) and 14% (85 C) of the pair's signal current. The sinks are now 16u/10u,
-   same area, and the loop runs at 159 kHz hot. Cascodes of 12u/7.5u, same area,
+   (-20 C) and 14% (85 C) of the pair's signal current. At 16u/10u, same area, the
+   loop ran at 159 kHz hot (the sinks were then widened to 32u/20u, below). Cascodes of 12u/7.5u, same area,
    reached 341 kHz but left the output stage without headroom at slow: the mirror gate
    sat at 0.79 V and VREF at 0.630 V.
 

@@ -6,8 +6,8 @@ Usage: python3 layout/sim_netlist.py build/extracted/bandgap_core.spice build/ex
 import re
 import sys
 
-UNIT = re.compile(r"^(X\S+(?:\s+\S+){4}\s+npn13g2\b.*)$", re.IGNORECASE)
-TERMINALS = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13g2\b", re.IGNORECASE)
+# an npn13g2 unit: the whole line, then its four terminals
+UNIT = re.compile(r"^(X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13g2\b.*)$", re.IGNORECASE)
 
 
 def without_shorted_units(lines):
@@ -16,8 +16,8 @@ def without_shorted_units(lines):
     singular matrix at their floating internal emitter nodes; returns the lines and the count."""
     out, count = [], 0
     for line in lines:
-        match = TERMINALS.match(line)
-        if match and len(set(net.lower() for net in match.groups())) == 1:
+        match = UNIT.match(line)
+        if match and len(set(net.lower() for net in match.groups()[1:])) == 1:
             count += 1
             continue
         out.append(line)
