@@ -56,13 +56,19 @@ cshunt, so that option costs nothing measurable.
    * - CI run of commit e8470f9 (the same, green; bg_mismatch also saves six device
        currents)
      - 2317 s in all (38.6 min); spec of rotlyn 2094 s
+   * - CI run of commit e30dc05 (the same, green), on a machine booted 10 minutes
+       before and otherwise idle
+     - 1523 s in all (25.4 min); spec of rotlyn 1370 s, bandgap_core's run about 1 min
 
-The last two runs are over CI's 30-minute aim. The run of 271d028 used the benches of
+The runs of 271d028 and e8470f9 are over CI's 30-minute aim. The run of 271d028 used the benches of
 the run of 7e6b99a apart from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
 loop runs took 293 core-seconds in all), so the difference points at the machine's
-speed, which was not measured during the run of 7e6b99a. The bench set was not cut to meet
-the aim, because every sample count in it is one that a row names.
+speed, which was not measured during the run of 7e6b99a. The run of e30dc05 has the
+benches of e8470f9 (its one source change rewrites a pattern in the netlist reader, with
+byte-identical output) and came in at 25.4 min on a freshly started machine, which
+again points at the machine's speed rather than the benches. The bench set was not cut,
+because every sample count in it is one that a row names.
 
 A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
-the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a and not in
-the runs of 271d028 and e8470f9.
+the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a, not in
+the runs of 271d028 and e8470f9, and again in the run of e30dc05.
