@@ -18,20 +18,19 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 .control
-* the mirror's branch currents from its devices in the extraction of the drawn core, which
-* names them by position: M1 (drain d1) is x223 and x311, M2 (d2) x55 and x132, M3 (d3,
-* feeding R4) x213 and x359, two 10 um fingers each. The extraction orients the fingers
-* both ways, so each current is taken by its size. A redrawn core renumbers them, and the
-* saves below then find no device and the run stops without a figure
+* the mirror's branch currents from its fingers in the extraction of the drawn core:
+* layout/sim_netlist.py names them by what they connect, M1 (drain d1) XM1_1 and XM1_2,
+* M2 (d2) XM2_*, M3 (d3, feeding R4) XM3_*, two 10 um fingers each. The extraction
+* orients the fingers both ways, so each current is taken by its size
 save v(vref) v(na) v(nb) v(run) v(vin)
-save @n.xcore.x223.nsg13_hv_pmos[ids] @n.xcore.x311.nsg13_hv_pmos[ids]
-save @n.xcore.x55.nsg13_hv_pmos[ids] @n.xcore.x132.nsg13_hv_pmos[ids]
-save @n.xcore.x213.nsg13_hv_pmos[ids] @n.xcore.x359.nsg13_hv_pmos[ids]
+save @n.xcore.xm1_1.nsg13_hv_pmos[ids] @n.xcore.xm1_2.nsg13_hv_pmos[ids]
+save @n.xcore.xm2_1.nsg13_hv_pmos[ids] @n.xcore.xm2_2.nsg13_hv_pmos[ids]
+save @n.xcore.xm3_1.nsg13_hv_pmos[ids] @n.xcore.xm3_2.nsg13_hv_pmos[ids]
 tran 10n 15u
 let last = length(v(vref)) - 1
-let i_a = abs(@n.xcore.x223.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.x311.nsg13_hv_pmos[ids][last])
-let i_b = abs(@n.xcore.x55.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.x132.nsg13_hv_pmos[ids][last])
-let i_r = abs(@n.xcore.x213.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.x359.nsg13_hv_pmos[ids][last])
+let i_a = abs(@n.xcore.xm1_1.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.xm1_2.nsg13_hv_pmos[ids][last])
+let i_b = abs(@n.xcore.xm2_1.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.xm2_2.nsg13_hv_pmos[ids][last])
+let i_r = abs(@n.xcore.xm3_1.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.xm3_2.nsg13_hv_pmos[ids][last])
 let vr = v(vref)[last]
 let vos = (v(na)[last] - v(nb)[last]) * 1e3
 let mirror = (2 * i_r / (i_a + i_b) - 1) * 100

@@ -218,7 +218,7 @@ findings were mended at their causes with no limit eased.
        The wake measurement does the same with VOUT and PG.
      - bandgap_startup_final at every corner; tests/test_measure.py with waveforms
        stuck at 0 V and at 2.62 V; the planted fault of a dead injection device
-     - final VREF 0.5980 to 0.6033 V; the measurement tests pass (73 tests in CI); the
+     - final VREF 0.5980 to 0.6033 V; the measurement tests pass (73 tests in the CI run of e30dc05); the
        faults check of the CI run catches the dead injection device. A patched copy
        run directly with ngspice before the start-up repair gave 18.99 us and a final VREF of 0 V at
        tt

@@ -203,13 +203,17 @@ Mirror ratio not measured on the extracted core
    unmeasured. Its last figure, 0.156% sigma at tt, is from the schematics in the CI
    run of commit 8b0e1c3, before the reference repairs.
 
-   With the core's devices frozen, the bench takes the mirror's currents from the six
-   fingers by their positional names in the extraction (M1 is x223 and x311, M2 x55 and
-   x132, M3 x213 and x359), each by its size because the extraction orients fingers
-   both ways; a redrawn core that renumbers them leaves the saves without a device,
-   and the run stops without a figure. ``signoff sim`` of bg_mismatch at tt before
-   commit gave 0.179% sigma over 30 samples (stretch limit 0.3%), with VREF's sigma
-   (2.98 mV) and the offset's (0.262 mV) unchanged.
+   With the core's devices frozen, the bench takes the mirror's currents from its six
+   fingers, each by its size because the extraction orients fingers both ways. Magic
+   names the extracted devices by position (M1's fingers were x223 and x311), which a
+   redrawn core renumbers, so ``layout/sim_netlist.py`` names the fingers by what they
+   connect (gate on gate, one end on vin, the other on d1, d2 or d3) as XM1_1 to XM3_2,
+   and stops unless it finds two for each (tests/test_sim_netlist.py). ``signoff sim``
+   of bg_mismatch at tt over 30 samples gave a mirror ratio sigma of 0.179% (stretch
+   limit 0.3%), VREF's sigma 2.98 mV and the offset's 0.262 mV, the same to the last
+   printed digit with the positional names (CI run of e8470f9) and with the connection
+   names (``signoff sim signoff/rotlyn.toml bg_mismatch --corner tt --samples 30``
+   before commit).
 
 Loop operating point at two kept crossings
    With the gate guessed at VIN - 1.12 V, the loop's op at ss with bcs passives,
