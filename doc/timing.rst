@@ -59,6 +59,9 @@ cshunt, so that option costs nothing measurable.
    * - CI run of commit e30dc05 (the same, green), on a machine booted 10 minutes
        before and otherwise idle
      - 1523 s in all (25.4 min); spec of rotlyn 1370 s, bandgap_core's run about 1 min
+   * - CI run of commit fb63dff (the same, green; the mirror's extracted fingers named
+       by connection)
+     - 1461 s in all (24.4 min); spec of rotlyn 1325 s
 
 The runs of 271d028 and e8470f9 are over CI's 30-minute aim. The run of 271d028 used the benches of
 the run of 7e6b99a apart from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
@@ -71,4 +74,4 @@ because every sample count in it is one that a row names.
 
 A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
 the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a, not in
-the runs of 271d028 and e8470f9, and again in the run of e30dc05.
+the runs of 271d028 and e8470f9, and again in the runs of e30dc05 and fb63dff.

@@ -47,8 +47,8 @@ the design review in `doc/design_review.rst`.
 From `build/signoff/rotlyn/spec/table.md` and `build/signoff/rotlyn_crossed/spec/table.md`
 of the CI run of commit e8470f9 (`bash .ci/run` on a clean clone with an empty HOME,
 2026-12-25, 2317 s), printed with `python3 scripts/results_table.py build/signoff`, which
-adds the View column. The CI run of commit e30dc05 (1523 s) printed the same tables, row
-for row, with the same script. `signoff/rotlyn.toml` ended in SIGNOFF OPEN, and
+adds the View column. The CI runs of commits e30dc05 (1523 s) and fb63dff (1461 s) printed
+the same tables, row for row, with the same script. `signoff/rotlyn.toml` ended in SIGNOFF OPEN, and
 `signoff/rotlyn_crossed.toml` and `signoff/bandgap_core.toml` in SIGNOFF PASS. The
 bandgap core is simulated from its extraction in every run of the whole regulator and of
 the reference (each run's `cells.spice` opens with "bandgap_core, extracted by the
