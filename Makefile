@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rotlyn.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlist rtl seq-rtl typical corners layout extract crossings model wake datasheet pytest test clean
+.PHONY: all netlist rtl seq-rtl seq-reset osdi typical corners layout extract crossings model wake datasheet pytest test clean
 
 all: netlist rtl
 
@@ -71,17 +71,38 @@ layout: netlist build/gds/bandgap_core.gds
 extract: netlist build/extracted/bandgap_core.sim.spice
 	$(SIM) dc --corner tt,slow,fast
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# the regulator's Verilog-A model, compiled once; every simulation loads it
+OSDI := build/rotlyn.osdi
 
-wake: seq-rtl
-	@echo "make wake: the sequencer bench around the model, the Icarus reset test and the OpenROAD flow are not built yet (listed in signoff/pending)"; exit 1
+osdi: $(OSDI)
+
+$(OSDI): model/rotlyn.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+# fitted from block runs at each corner, then stepped beside the transistors
+model: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
+	$(SIM) model --corner tt,slow,fast
+
+# the sequencer's reset test in Icarus; prints failures = N
+seq-reset:
+	@mkdir -p build
+	@iverilog -g2012 -o build/rotlyn_seq_reset_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_reset_tb.sv
+	@vvp -n build/rotlyn_seq_reset_tb.vvp
+
+wake: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
+	$(SIM) seq_bench --corner tt
+	$(SIM) seq_reset --corner tt
+	$(SIM) seq_flow --corner tt
+
+datasheet:
+	python3 doc/datasheet.py build/signoff/rotlyn
 
 pytest:
 	python3 -m pytest -q tests
 
 # the test command of the README, which CI runs
-test: netlist rtl build/extracted/bandgap_core.sim.spice pytest
+test: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice pytest
 	@echo "signoff/pending:"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 

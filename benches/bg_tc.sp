@@ -20,6 +20,9 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 .control
 save v(vref) v(run) v(vin)
 dc temp 85 -20 -5
+set wr_singlescale
+set wr_vecnames
+wrdata bg_tc.dat v(vref)
 let vmax = maximum(v(vref))
 let vmin = minimum(v(vref))
 let vmean = mean(v(vref))

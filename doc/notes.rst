@@ -394,3 +394,42 @@ Sequencer at twice the clock in d_cosim
 Icarus and a concatenation
    In Icarus 13, ``$isunknown`` returned 1 on a concatenation of known bits. The
    testbench applies it to a vector instead.
+
+Model
+-----
+
+Error amplifier gain arriving in two parts
+   The error amplifier's block run at tt, with its output held at the pass gate's level
+   for 5.5 mA, gives 100 uS at low frequency, but only about 72% of it reaches the
+   output at once. The rest passes the fold mirror with a lag of 1.2 us (a pole near
+   130 kHz). Cc acts through the output cascode's source, which adds a pole of about
+   8.3 kohm with 10.1 pF (1.9 MHz). Both lie within a 1 us load edge, so the model
+   carries the late share and the fold node as states of their own. The output admittance also has a negative real part between
+   100 kHz and 1 MHz (-0.58 uS at 1 MHz), which the model leaves out.
+
+Comparator hysteresis read on a ramp
+   On the 1 mV/us triangle of the comparator's block run at tt, the switching points lie
+   8.9 mV apart at the PG tap, and part of that is the comparator's own delay near its
+   threshold. The fit therefore adjusts the model's centre, width and lag until the
+   model shows the measured thresholds and delay on the same stimulus. The static
+   hysteresis that results is 6.2 mV at the tap (11.6 mV at VOUT).
+
+Error amplifier bias fault too strong at first
+   The first planted slip drew the amplifier's tail source M10 with 2 units instead of
+   18. VOUT never came up, so the step bench only reported that the comparator was not
+   high, and no undershoot could be compared. The planted slip is now 9 units instead
+   of 18. At tt the dc bench reads VOUT 1.1487 V and regulation_typical is missed,
+   because the 3:5 fold passes part of the missing tail current to the output. The
+   model bench on the patched copy fits gm 59.4 uS instead of 100.2 uS and an offset of
+   +25.9 mV instead of -0.35 mV, and the model's undershoot rises from 29.91 mV to
+   34.43 mV (transistors 30.83 mV to 33.49 mV). These figures come from
+   ``signoff sim signoff/rotlyn.toml model --corner tt -j 1`` and
+   ``signoff sim signoff/rotlyn.toml dc --corner tt --samples 0 -j 1`` on the working
+   tree and on a copy with the patch applied.
+
+Sequencer time-out not visible at the ports
+   The RAMP time-out into ON cannot be seen at the sequencer's outputs, since ON with
+   PG low shows the outputs of RAMP. seq_bench checks what can be seen: PG stays low
+   while the comparator is held low, the enables hold for 27 cycles, and PG follows the
+   comparator once it is released. A missing or longer time-out is not caught, and
+   neither is an OFF state longer than 4 cycles, because the check is a minimum.

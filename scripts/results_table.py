@@ -5,7 +5,8 @@ Usage: python3 scripts/results_table.py BUILD_SIGNOFF_DIR
 Reads spec/table.md of rotlyn and rotlyn_crossed under BUILD_SIGNOFF_DIR (the build/signoff
 folder of a CI run) and adds one column, View, naming what the row's bench simulates:
 the whole regulator or the reference with the bandgap core extracted and every other
-block from its schematic, the level shifter alone, the RTL, or the drawn core. The row's
+block from its schematic, the level shifter alone, the RTL, the model, the routed
+sequencer, or the drawn core. The row's
 bench is found from its 'about' text and 'figure' in the configuration files. The tables
 in the README's Results section are this script's output.
 """
@@ -14,7 +15,15 @@ import tomllib
 from pathlib import Path
 
 CONFIGS = ["signoff/rotlyn.limits.toml", "signoff/rotlyn.toml", "signoff/rotlyn_crossed.toml"]
-VIEW = {"level_shifter": "schematic", "seq_rtl": "RTL", "core_rules": "drawn core"}
+VIEW = {
+    "level_shifter": "schematic",
+    "seq_rtl": "RTL",
+    "seq_reset": "RTL",
+    "core_rules": "drawn core",
+    "model": "model against transistors (core extracted)",
+    "seq_bench": "RTL around the model",
+    "seq_flow": "routed sequencer",
+}
 EXTRACTED = "core extracted, rest schematic"
 
 

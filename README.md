@@ -147,8 +147,9 @@ wiring and spacing on every undrawn block except the capacitor array.
 ## Setting up and running
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Icarus
-Verilog, Magic, netgen, Python 3 with NumPy, pytest and the KLayout module, and `signoff`, the project's sign-off
-command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off;
+Verilog, OpenVAF, Magic, netgen, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with NumPy, matplotlib, pytest and the KLayout module, and
+`signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the whole regulator at the typical corner (DC, load step and wake-up):
@@ -169,6 +170,6 @@ configuration in `signoff/`):
 | `make layout` | Magic Tcl draws the bandgap core, then DRC and LVS through signoff | built |
 | `make extract` | whole-regulator dc with the extracted core at tt, slow and fast | built |
 | `make crossings` | the shortest benches at five crossed corners, outside CI | built |
-| `make model` | Verilog-A model via OpenVAF, fitted from block runs | not built yet, exits non-zero |
-| `make wake` | sequencer bench, Icarus reset test, OpenROAD flow | not built yet, exits non-zero after the RTL cases (`make seq-rtl`) |
-| `make datasheet` | datasheet and its plots | not built yet, exits non-zero |
+| `make model` | Verilog-A model (`model/rotlyn.va`) via OpenVAF, fitted from block runs at tt, slow and fast, load step beside the transistors | built |
+| `make wake` | sequencer bench around the model in d_cosim, Icarus reset test, OpenROAD flow at slow and fast | built |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the CI run in `build/signoff` | built |
