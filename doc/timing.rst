@@ -62,6 +62,10 @@ cshunt, so that option costs nothing measurable.
    * - CI run of commit fb63dff (the same, green; the mirror's extracted fingers named
        by connection)
      - 1461 s in all (24.4 min); spec of rotlyn 1325 s
+   * - CI run of commit 4587e08 (green; adds the model bench at three corners, the
+       sequencer's bench around the model, its reset test, the OpenROAD flow, two
+       faults and the datasheet)
+     - 1436 s in all (23.9 min); spec of rotlyn 1252 s, its three faults 88 s
 
 The runs of 271d028 and e8470f9 are over CI's 30-minute aim. The run of 271d028 used the benches of
 the run of 7e6b99a apart from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
@@ -74,4 +78,4 @@ because every sample count in it is one that a row names.
 
 A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
 the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a, not in
-the runs of 271d028 and e8470f9, and again in the runs of e30dc05 and fb63dff.
+the runs of 271d028 and e8470f9, and again in the runs of e30dc05, fb63dff and 4587e08.

@@ -45,16 +45,18 @@ the design review in `doc/design_review.rst`.
 ## Results
 
 From `build/signoff/rotlyn/spec/table.md` and `build/signoff/rotlyn_crossed/spec/table.md`
-of the CI run of commit e8470f9 (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-25, 2317 s), printed with `python3 scripts/results_table.py build/signoff`, which
-adds the View column. The CI runs of commits e30dc05 (1523 s) and fb63dff (1461 s) printed
-the same tables, row for row, with the same script. `signoff/rotlyn.toml` ended in SIGNOFF OPEN, and
-`signoff/rotlyn_crossed.toml` and `signoff/bandgap_core.toml` in SIGNOFF PASS. The
-bandgap core is simulated from its extraction in every run of the whole regulator and of
-the reference (each run's `cells.spice` opens with "bandgap_core, extracted by the
-project"), and every other block from its schematic, which is why signoff writes "met on
-the schematic"; the View column says which rows those are. Rows that are missed or not
-measured are listed with their reasons in `signoff/pending`. The model is not built.
+of the CI run of commit 4587e08 (`bash .ci/run` on a clean clone with an empty HOME,
+2026-12-25, 1436 s), printed with `python3 scripts/results_table.py build/signoff`, which
+adds the View column. All three configurations ended in SIGNOFF PASS: `signoff/rotlyn.toml`
+with 51 of 51 rows and its three planted faults caught, `signoff/rotlyn_crossed.toml`, and
+`signoff/bandgap_core.toml` with DRC, LVS and its layout fault. The bandgap core is
+simulated from its extraction in every run of the whole regulator and of the reference
+(each run's `cells.spice` opens with "bandgap_core, extracted by the project"), and every
+other block from its schematic, which is why signoff writes "met on the schematic"; the
+View column says which rows those are. The model row compares the Verilog-A model, fitted
+at the same corner from the bench's own block runs, with the transistors on the load step.
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is generated from the same run by
+`make datasheet` and carries the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -70,12 +72,12 @@ measured are listed with their reasons in `signoff/pending`. The model is not bu
 | VOUT peak during wake-up | at most 1.3 | 1.2066 | V | slow iload=0 | 1.1969 | 1.2066 | met on the schematic | core extracted, rest schematic |
 | ground current at no load | at most 110 | 78.494 | uA | tt | 78.494 | 78.494 | met on the schematic | core extracted, rest schematic |
 | VIN current in full power-down | at most 1 | 0.085661 | uA | fast | 0.085661 | 0.085661 | met on the schematic | core extracted, rest schematic |
-| Verilog-A model undershoot against the transistors, same corner | at most 15 |  | % |  |  |  | not measured | not built |
-| self-checking d_cosim bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured | not built |
-| Icarus reset test, unknown or wrong outputs | at most 0 |  |  |  |  |  | not measured | not built |
-| setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | not built |
-| hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured | not built |
-| detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured | not built |
+| Verilog-A model undershoot against the transistors, same corner | at most 15 | 5.88 | % | slow | 0.75 | 5.88 | met on the schematic | model against transistors (core extracted) |
+| self-checking d_cosim bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL around the model |
+| Icarus reset test, unknown or wrong outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| setup slack at the slow and fast corners | at least 0 | 98.785 | ns | tt | 98.785 | 98.785 | met | routed sequencer |
+| hold slack at the slow and fast corners | at least 0 | 0.1263 | ns | tt | 0.1263 | 0.1263 | met | routed sequencer |
+| detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
 | PSRR at 10 kHz, 10 mA | at least 45 | 79.732 | dB | tt iload=10m | 79.732 | 79.732 | met on the schematic (stretch) | core extracted, rest schematic |
 | VREF temperature coefficient, -20 to 85 C, box method | at most 40 | 6.8766 | ppm/C | tt | 6.8766 | 6.8766 | met on the schematic (stretch) | core extracted, rest schematic |
 | bandgap start-up over 30 mismatch seeds, every sample | at most 6 | 4.35 | us | fast sample 12 | 3.381 | 4.35 | met on the schematic | core extracted, rest schematic |
@@ -124,25 +126,19 @@ Kept cases of the PVT crossings (`doc/crossings.rst`), from `signoff/rotlyn_cros
 | bandgap enable to VREF within 1% of its final value, ff MOS with wcs passives and bipolars, 85 C, VIN 2.0 V | at most 6 | 3.781 | us | ff_wcs_85c_2v0 | 3.781 | 3.781 | met on the schematic | core extracted, rest schematic |
 | VREF peak during the bandgap start-up, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at most 0.75 | 0.649 | V | ss_bcs_m20c_3v3 | 0.649 | 0.649 | met on the schematic | core extracted, rest schematic |
 
+The one item left in `signoff/pending` is the specification's two-stage bandgap
+amplifier, which three recorded attempts did not make work (`doc/notes.rst`); the
+reference keeps a single folded-cascode stage, and every row above is met with it.
+
 ## Area
 
 The bandgap core is drawn (`layout/bandgap_core.tcl`, picture in `doc/bandgap_core.png`)
 and covers 65,653 um2, as reported by `signoff run signoff/bandgap_core.toml`. It holds
 the 324 npn13G2 units with a ring of 76 dummies, the four rppd unit rows with their end
-dummies and the six mirror and cascode devices. The other blocks are not drawn yet, so
-the macro's area below is an estimate from their device areas, with 30% added for
-wiring and spacing on every undrawn block except the capacitor array.
-
-| block | basis | estimate (um2) |
-|---|---|---|
-| bandgap_core | drawn | 65,653 |
-| output_cap | 24 cap_cmim of 75 um x 75 um at a 77 um pitch | 142,300 |
-| bandgap_amp | 150u/5u input pair, 32u/20u fold sinks, two 1000 um rppd folding resistors, R3 | 18,000 |
-| error_amp | two 58 um cap_cmim, four 642 um rppd, the rest of the amplifier | 15,000 |
-| startup_bias | rppd R1 to R6 (4,760 um of 0.5 um strip), rhigh R7, 400 um long pull-ups | 12,000 |
-| pass_stage | 1.2 mm hv PMOS in 120 fingers, discharge, rppd divider | 5,000 |
-| power_good, level shifters, sequencer | comparator, three shifters, about 200 standard cells | 6,000 |
-| total | | about 264,000 (0.26 mm2, about 514 um x 514 um) |
+dummies and the six mirror and cascode devices. The other blocks are not drawn yet. The
+datasheet's Area section estimates the macro at about 263,000 um2 from the devices of
+their schematics and the sequencer's routed die, and gives the macro's share of the
+kit's recommended MIM total for a chip (82%).
 
 ## Setting up and running
 
