@@ -30,7 +30,7 @@ build/rotlyn_seq.vvp: rtl/rotlyn_seq.sv
 # the sequencer's RTL cases; prints failures = N
 seq-rtl:
 	@mkdir -p build
-	@iverilog -g2012 -o build/rotlyn_seq_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_tb.sv
+	@iverilog -g2012 -I tests/seq -o build/rotlyn_seq_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_tb.sv
 	@vvp -n build/rotlyn_seq_tb.vvp
 
 typical: netlist rtl
@@ -87,7 +87,7 @@ model: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
 # the sequencer's reset test in Icarus; prints failures = N
 seq-reset:
 	@mkdir -p build
-	@iverilog -g2012 -o build/rotlyn_seq_reset_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_reset_tb.sv
+	@iverilog -g2012 -I tests/seq -o build/rotlyn_seq_reset_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_reset_tb.sv
 	@vvp -n build/rotlyn_seq_reset_tb.vvp
 
 wake: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice

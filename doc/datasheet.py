@@ -272,17 +272,11 @@ def model_enable_edge(path):
     """EN's rising edge in the model's power-up run, in us."""
     try:
         columns = measure.read_wrdata(path)
+        if "en" not in columns:
+            raise measure.MeasureError(f"{path} has no en column")
+        return measure.rise_time(columns["time"], columns["en"], 0.5 * max(columns["en"]), 0.0) * 1e6
     except measure.MeasureError as error:
         raise DatasheetError(str(error)) from error
-    if "en" not in columns or "time" not in columns:
-        raise DatasheetError(f"{path} has no en column")
-    time, level = columns["time"], columns["en"]
-    half = 0.5 * max(level)
-    for k in range(1, len(level)):
-        if level[k - 1] < half <= level[k]:
-            share = (half - level[k - 1]) / (level[k] - level[k - 1])
-            return (time[k - 1] + share * (time[k] - time[k - 1])) * 1e6
-    raise DatasheetError(f"EN never rises in {path}")
 
 
 def stamp(figure, text):

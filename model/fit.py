@@ -19,8 +19,8 @@ ERLANG3_MEDIAN = 2.674060313723561
 PG_FEEDBACK = 2.0
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|"
-                    r"no such command|unable to open|undefined parameter|too (few|many) parameters|"
-                    r"unknown model|could not find a valid modelname", re.I | re.M)
+                    r"no such command|no such vector|unable to open|undefined parameter|"
+                    r"too (few|many) parameters|unknown model|could not find", re.I | re.M)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import os
-import re
 import subprocess
 import sys
 
@@ -9,6 +8,8 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fit import fit_model, log_errors  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 PERIOD = 1e-6
@@ -35,9 +36,6 @@ STATES = {
     (1, 1, 1, 0, 1): "ON",
 }
 
-
-LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                       r"unable to open|could not find", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -477,8 +475,6 @@ def main():
     with open(os.path.join(ROOT, "benches", "seq_bench.sp")) as handle:
         template = handle.read()
 
-    sys.path.insert(0, os.path.join(ROOT, "model"))
-    from fit import fit_model
     card = str(fit_model(folder))
     if not os.path.isfile(card):
         raise BenchError(f"fit_model gave {card}, which is not a file")
@@ -496,9 +492,9 @@ def main():
         if process.returncode != 0:
             raise BenchError(f"ngspice exited with {process.returncode} on {deck.name}, see seq_{deck.name}.log")
         with open(os.path.join(folder, f"seq_{deck.name}.log"), errors="replace") as handle:
-            error = LOG_ERROR.search(handle.read())
-        if error:
-            raise BenchError(f"ngspice reported '{error[0].strip()}' on {deck.name}, see seq_{deck.name}.log")
+            errors = log_errors(handle.read())
+        if errors:
+            raise BenchError(f"ngspice reported '{errors[0]}' on {deck.name}, see seq_{deck.name}.log")
 
     # a check may be made of several parts, and fails once
     failed = {}

@@ -9,35 +9,18 @@ module rotlyn_seq_reset_case #(
     parameter bit    EN_HIGH    = 1'b0
 );
 
-    localparam time PERIOD = 1000;
-
-    localparam logic [4:0] OUT_OFF  = 5'b00010;
-    localparam logic [4:0] OUT_BIAS = 5'b10000;
-    localparam logic [4:0] OUT_AMP  = 5'b11000;
-    localparam logic [4:0] OUT_RAMP = 5'b11100;
-
     logic clk = STOP_LEVEL;
     logic clk_run = CLOCK_RUNS;
     logic rst_n;
     logic en;
     logic cmp = 1'b0;
-    logic en_bias, en_amp, en_pass, discharge, pg;
 
-    logic [4:0] outputs;
     int failures = 0;
     bit done = 1'b0;
     bit watching = 1'b0;
     bit holding_off = 1'b0;
 
-    rotlyn_seq dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
-        .en_bias(en_bias), .en_amp(en_amp), .en_pass(en_pass),
-        .discharge(discharge), .pg(pg)
-    );
-
-    assign outputs = {en_bias, en_amp, en_pass, discharge, pg};
-
-    always #(PERIOD / 2) if (clk_run) clk = ~clk;
+    `include "rotlyn_seq_harness.svh"
 
     task automatic fail(input string what);
         failures++;
@@ -59,22 +42,10 @@ module rotlyn_seq_reset_case #(
         if (holding_off && !$isunknown(outputs) && outputs !== OUT_OFF)
             fail($sformatf("left OFF while held, outputs %b", outputs));
 
-    task automatic next_edge;
-        @(posedge clk);
-        #1;
-    endtask
-
     task automatic mid_cycle;
         if (clk_run) @(negedge clk);
         else #(PERIOD / 5);
     endtask
-
-    function automatic logic [4:0] wake_outputs(input int k);
-        if (k < 5) return OUT_OFF;
-        if (k < 12) return OUT_BIAS;
-        if (k == 12) return OUT_AMP;
-        return OUT_RAMP;
-    endfunction
 
     initial begin
         // nothing driven yet, so the registers must still be unknown
@@ -120,7 +91,7 @@ module rotlyn_seq_reset_case #(
         for (int k = 1; k <= 13; k++) begin
             if (k == 5) holding_off = 1'b0;
             next_edge();
-            expect_out($sformatf("wake-up after reset, edge %0d", k), wake_outputs(k));
+            expect_out($sformatf("wake-up after reset, edge %0d", k), wake_outputs(k, 0));
         end
 
         watching = 1'b0;

@@ -2,29 +2,17 @@
 
 module rotlyn_seq_tb;
 
-    localparam time PERIOD = 1000;
-
     logic clk = 1'b0;
     logic clk_run = 1'b1;
     logic rst_n;
     logic en;
     logic cmp = 1'b0;
-    logic en_bias, en_amp, en_pass, discharge, pg;
 
-    logic [4:0] outputs;
     int failures = 0;
     int edges = 0;
     bit watching = 1'b0;
 
-    rotlyn_seq dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
-        .en_bias(en_bias), .en_amp(en_amp), .en_pass(en_pass),
-        .discharge(discharge), .pg(pg)
-    );
-
-    assign outputs = {en_bias, en_amp, en_pass, discharge, pg};
-
-    always #(PERIOD / 2) if (clk_run) clk = ~clk;
+    `include "rotlyn_seq_harness.svh"
 
     always @(posedge clk) edges++;
 
@@ -47,28 +35,7 @@ module rotlyn_seq_tb;
             fail($sformatf("%s: bias amp pass discharge pg = %b, expected %b", what, outputs, want));
     endtask
 
-    localparam logic [4:0] OUT_OFF  = 5'b00010;
-    localparam logic [4:0] OUT_BIAS = 5'b10000;
-    localparam logic [4:0] OUT_AMP  = 5'b11000;
-    localparam logic [4:0] OUT_RAMP = 5'b11100;
-    localparam logic [4:0] OUT_ON   = 5'b11101;
-
-    // ON with pg low shows the outputs of RAMP
-
-    function automatic logic [4:0] wake_outputs(input int k, input int pg_edge);
-        if (k < 5) return OUT_OFF;
-        if (k < 12) return OUT_BIAS;
-        if (k == 12) return OUT_AMP;
-        if (pg_edge > 0 && k >= pg_edge) return OUT_ON;
-        return OUT_RAMP;
-    endfunction
-
     // stepping
-    task automatic next_edge;
-        @(posedge clk);
-        #1;
-    endtask
-
     task automatic mid_cycle;
         @(negedge clk);
     endtask
