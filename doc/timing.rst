@@ -66,6 +66,9 @@ cshunt, so that option costs nothing measurable.
        sequencer's bench around the model, its reset test, the OpenROAD flow, two
        faults and the datasheet)
      - 1436 s in all (23.9 min); spec of rotlyn 1252 s, its three faults 88 s
+   * - CI run of commit 7d9b5dd (the same, green; one testbench harness for the sequencer,
+       shared log reading)
+     - 1425 s in all (23.8 min); spec of rotlyn 1250 s, its three faults 82 s
 
 The runs of 271d028 and e8470f9 are over CI's 30-minute aim. The run of 271d028 used the benches of
 the run of 7e6b99a apart from bg_start's cshunt (no measurable cost, above) and the loop's first guess (the 14
@@ -78,4 +81,4 @@ because every sample count in it is one that a row names.
 
 A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
 the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a, not in
-the runs of 271d028 and e8470f9, and again in the runs of e30dc05, fb63dff and 4587e08.
+the runs of 271d028 and e8470f9, and again in the runs of e30dc05, fb63dff, 4587e08 and 7d9b5dd.

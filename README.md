@@ -47,7 +47,8 @@ the design review in `doc/design_review.rst`.
 From `build/signoff/rotlyn/spec/table.md` and `build/signoff/rotlyn_crossed/spec/table.md`
 of the CI run of commit 4587e08 (`bash .ci/run` on a clean clone with an empty HOME,
 2026-12-25, 1436 s), printed with `python3 scripts/results_table.py build/signoff`, which
-adds the View column. All three configurations ended in SIGNOFF PASS: `signoff/rotlyn.toml`
+adds the View column. The CI run of commit 7d9b5dd (1425 s) printed the same tables, row for
+row, with the same script. All three configurations ended in SIGNOFF PASS: `signoff/rotlyn.toml`
 with 51 of 51 rows and its three planted faults caught, `signoff/rotlyn_crossed.toml`, and
 `signoff/bandgap_core.toml` with DRC, LVS and its layout fault. The bandgap core is
 simulated from its extraction in every run of the whole regulator and of the reference
