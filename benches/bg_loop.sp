@@ -3,6 +3,7 @@ bg_loop: bandgap amplifier loop gain by Tian's method, break between the amplifi
 .param guess_gate={vdd} guess_vcasp={vdd} guess_ib_bga={vdd} guess_ib_ea={vdd} guess_ib_pg={vdd} guess_run=0
 .param guess_vref=0 guess_na=0 guess_nb=0 guess_nq2=0 guess_d1=0 guess_d2=0 guess_d3=0
 .param guess_tail=0 guess_fa=0 guess_fb=0 guess_p7={vdd} guess_ns=0 guess_nax=0
+.param guess_ua=0 guess_ub=0 guess_sa=0 guess_sb=0
 
 vvin vin 0 {vdd}
 ven en_src 0 dc {enable*vdd} pwl(0 0 1u 0 1.02u {vdd})
@@ -30,7 +31,8 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 .nodeset v(vref)={guess_vref} v(na)={guess_na} v(nb)={guess_nb}
 .nodeset v(xcore.nq2)={guess_nq2} v(xcore.d1)={guess_d1} v(xcore.d2)={guess_d2} v(xcore.d3)={guess_d3}
 .nodeset v(xamp.tail)={guess_tail} v(xamp.fa)={guess_fa} v(xamp.fb)={guess_fb} v(xamp.p7)={guess_p7}
-.nodeset v(xamp.ns)={guess_ns} v(xamp.nax)={guess_nax}
+.nodeset v(xamp.ns)={guess_ns} v(xamp.nax)={guess_nax} v(xamp.ua)={guess_ua} v(xamp.ub)={guess_ub}
+.nodeset v(xamp.sa)={guess_sa} v(xamp.sb)={guess_sb}
 
 * rshunt gives the nodes between two off devices a DC path (3 pA a node at 3.3 V),
 * without which the power-down operating point fails at some cold mismatch samples
@@ -41,7 +43,8 @@ xlpg ib_pg ib_pg vin vin sg13_hv_pmos w=4u l=8u
 .control
 save v(vin) v(gate) v(amp_out) v(vcasp) v(run) v(ib_bga) v(ib_ea) v(ib_pg) v(vref) v(na) v(nb)
 save v(xcore.nq2) v(xcore.d1) v(xcore.d2) v(xcore.d3)
-save v(xamp.tail) v(xamp.fa) v(xamp.fb) v(xamp.p7) v(xamp.ns) v(xamp.nax) vprobe#branch
+save v(xamp.tail) v(xamp.fa) v(xamp.fb) v(xamp.p7) v(xamp.ns) v(xamp.nax)
+save v(xamp.ua) v(xamp.ub) v(xamp.sa) v(xamp.sb) vprobe#branch
 
 * start-up from the enable edge
 tran 10n 15u
@@ -65,7 +68,7 @@ foreach node nq2 d1 d2 d3
   let settled_value = v(xcore.$node)[n_end]
   alterparam guess_$node = $&settled_value
 end
-foreach node tail fa fb p7 ns nax
+foreach node tail fa fb p7 ns nax ua ub sa sb
   let settled_value = v(xamp.$node)[n_end]
   alterparam guess_$node = $&settled_value
 end
@@ -88,7 +91,17 @@ let vref_voltage_op = op1.v(vref)
 let vref_current_op = op2.v(vref)
 echo "proof: vref $&tran1.vref_end V after start-up, $&vref_voltage_op and $&vref_current_op V at the two operating points"
 if proof
-  let tail_vsd = op1.v(vin) - op1.v(xamp.tail)
+  * the tighter of the first stage's tail and the second stage's two tails
+  let first_vsd = op1.v(vin) - op1.v(xamp.tail)
+  let second_vsd = op1.v(vin) - op1.v(xamp.sa)
+  if op1.v(xamp.sb) gt op1.v(xamp.sa)
+    let second_vsd = op1.v(vin) - op1.v(xamp.sb)
+  end
+  echo "tails: first stage $&first_vsd V, second stage $&second_vsd V"
+  let tail_vsd = first_vsd
+  if second_vsd lt first_vsd
+    let tail_vsd = second_vsd
+  end
   let mirror_vsd = op1.v(vin) - op1.v(xcore.d1)
   echo "tail_vsd_v = $&tail_vsd"
   echo "mirror_vsd_v = $&mirror_vsd"
