@@ -8,6 +8,9 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rotlyn.toml
 SIM := signoff sim $(CONFIG)
 
+# the regulator's Verilog-A model, compiled once; every simulation loads it
+OSDI := build/rotlyn.osdi
+
 .PHONY: all netlist rtl seq-rtl seq-reset osdi typical corners layout extract crossings model wake datasheet pytest test clean
 
 all: netlist rtl
@@ -33,19 +36,19 @@ seq-rtl:
 	@iverilog -g2012 -I tests/seq -o build/rotlyn_seq_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_tb.sv
 	@vvp -n build/rotlyn_seq_tb.vvp
 
-typical: netlist rtl
-	$(SIM) dc --corner tt
-	$(SIM) step --corner tt
-	$(SIM) wake --corner tt
+# every target that simulates builds the netlists, the extracted core and the model first
+SIM_INPUTS := netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
+JOBS ?= $(shell nproc)
 
-corners: netlist rtl
-	for corner in tt slow fast; do \
-	  for bench in dc loop step wake bg_start; do $(SIM) $$bench --corner $$corner || exit 1; done; \
-	done
-	$(SIM) dc --corner tt --samples 30
+typical: $(SIM_INPUTS)
+	$(SIM) dc step wake --corner tt --samples 0 -j $(JOBS)
+
+corners: $(SIM_INPUTS)
+	$(SIM) dc loop step wake bg_start --corner tt,slow,fast --samples 0 -j $(JOBS)
+	$(SIM) dc --corner tt --samples 30 -j $(JOBS)
 
 # five PVT crossings outside the locked corners, two runs at once; not part of test
-crossings: netlist rtl build/extracted/bandgap_core.sim.spice
+crossings: $(SIM_INPUTS)
 	python3 scripts/crossings.py -j 2
 
 # the drawn bandgap core: Magic draws it, a KLayout script adds the layer Magic leaves out
@@ -68,11 +71,8 @@ build/extracted/bandgap_core.sim.spice: build/gds/bandgap_core.gds layout/sim_ne
 layout: netlist build/gds/bandgap_core.gds
 	signoff run signoff/bandgap_core.toml --only drc,lvs
 
-extract: netlist build/extracted/bandgap_core.sim.spice
-	$(SIM) dc --corner tt,slow,fast
-
-# the regulator's Verilog-A model, compiled once; every simulation loads it
-OSDI := build/rotlyn.osdi
+extract: $(SIM_INPUTS)
+	$(SIM) dc --corner tt,slow,fast -j $(JOBS)
 
 osdi: $(OSDI)
 
@@ -81,7 +81,7 @@ $(OSDI): model/rotlyn.va
 	openvaf $< -o $@
 
 # fitted from block runs at each corner, then stepped beside the transistors
-model: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
+model: $(SIM_INPUTS)
 	$(SIM) model --corner tt,slow,fast
 
 # the sequencer's reset test in Icarus; prints failures = N
@@ -90,7 +90,7 @@ seq-reset:
 	@iverilog -g2012 -I tests/seq -o build/rotlyn_seq_reset_tb.vvp rtl/rotlyn_seq.sv tests/seq/rotlyn_seq_reset_tb.sv
 	@vvp -n build/rotlyn_seq_reset_tb.vvp
 
-wake: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
+wake: $(SIM_INPUTS)
 	$(SIM) seq_bench --corner tt
 	$(SIM) seq_reset --corner tt
 	$(SIM) seq_flow --corner tt
@@ -102,7 +102,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # the test command of the README, which CI runs
-test: netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice pytest
+test: $(SIM_INPUTS) pytest
 	@echo "signoff/pending:"; cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 

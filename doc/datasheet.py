@@ -398,6 +398,8 @@ def table(header, body):
 
 def write(run, out):
     run = Path(run).resolve()
+    if not (run / "spec" / "values.csv").is_file():
+        raise DatasheetError(f"{run} holds no sign-off run; run `make test` (or `bash .ci/run`) first")
     commit = run_commit(run)
     run_name = f"CI run of {commit}"
     rows = read_values(run / "spec" / "values.csv")

@@ -83,3 +83,8 @@ def test_rtl_parameters(tmp_path):
     rtl.write_text("localparam int OFF_CYCLES = 4;\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.rtl_parameters(rtl)
+
+
+def test_missing_run_names_the_command(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make test"):
+        datasheet.build(tmp_path / "rotlyn", tmp_path / "out")

@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 420 -470 0 0 {name=l212 lab=m13s}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l213 lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -400 0 0 {name=M31 l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -430 0 0 {name=l214 lab=vin}
-C {devices/lab_pin.sym} 540 -400 0 0 {name=l215 lab=en_b}
+C {devices/lab_pin.sym} 540 -400 0 0 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 580 -370 0 0 {name=l216 lab=pu}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l217 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M34 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -230,11 +230,15 @@ T {hysteresis: M32 drops M13 out once released, so only the leakage
 of M31 holds det up and the injection re-arms near half the current} 380 -560 0 0 0.2 0.2 {}
 T {M31 and M36: a pull-up of 15 to 70 nA, small against M13 near release,
 so that det rises in the zero-current state, where M13 and M14
-are both off and leakage alone would leave det at mid-rail} 560 -460 0 0 0.2 0.2 {}
+are both off and leakage alone would leave det at mid-rail.
+Gates on VSS, never switched: M3 holds det at VIN in power-down, so the
+pull-up carries no current there. Switched by en_b, their 200 um2 gates
+threw pu tens of volts inside Newton iterations at the enable edge, and
+a second enable stopped the solver in a Q2 unit of the core} 560 -460 0 0 0.2 0.2 {}
 T {run latch; M33 weak against the M35 reset} 1420 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -320 0 0 {name=M36 l=400u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -350 0 0 {name=l232 lab=pu}
-C {devices/lab_pin.sym} 540 -320 0 0 {name=l233 lab=en_b}
+C {devices/lab_pin.sym} 540 -320 0 0 {name=l233 lab=vss}
 C {devices/lab_pin.sym} 580 -290 0 0 {name=l234 lab=det}
 C {devices/lab_pin.sym} 580 -320 0 0 {name=l235 lab=vin}
 C {sg13g2_pr/cap_cmim.sym} 700 -400 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
