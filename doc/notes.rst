@@ -305,6 +305,33 @@ Timestep too small at the enable edge over mismatch
    nominal figures unchanged (3.417 us, 5.496 us loaded). line_step, which passed its
    30 samples in the same CI run, does not carry it.
 
+Second enable stopped at the enable edge
+   With the enables driven in the sequencer's order through kit buffers, switched off
+   at 12 us and on again at 15 us (a copy of the bg_start deck, tt, on commit
+   da9286e), ngspice stopped at 15.0183 us with "timestep too small" in Q2 unit x412,
+   the same failure that the wake bench met at its second en_bias edge. The deck with
+   en_bias alone switched off and on failed at the same instant, and a single enable at
+   15 us ran to its end, so the state that power-down leaves behind was the cause.
+   Compared with a fresh power-up, that state had pu (between the det pull-up's two
+   400 um PMOS, M31 and M36) at 3.32 V with VIN at 2.5 V, the mirror's drain nodes at
+   2.80 V, the amplifier's tail at 0.45 V and a few bias lines below ground. Pulling
+   the tail, vcasp and the kick stack to a rail in power-down, slowing the kick or the
+   enables, cshunt=1e-15, gmin=1e-10, abstol=1e-10 and itl4=50 each left the failure
+   in place or moved it to the first enable. Shortening M31 and M36, or tying their
+   gates to VSS, removed it, and the first enable showed why: there pu went to
+   -64 V and M31's internal body node to -35 V inside Newton's iterations while en_b
+   swept their 200 um2 gates, and the next iterate had to recover from that.
+   M3 already holds det at VIN in power-down, so the pull-up carries no current there
+   and needs no switch. M31 and M36 now have their gates on VSS, which leaves their
+   current in operation unchanged (en_b was low whenever it flowed). The same copy of
+   the deck then ran to its end at tt, slow and fast (VREF 0.6006, 0.6030 and 0.5978 V
+   at the end of the second enable), as did the en_bias-only deck and a deck whose
+   enables reach the reference through an RC of 50 ns, which had failed at its first
+   enable.
+   ``signoff sim`` of bg_start at slow and fast gave the same figures as before
+   within 0.05 us (3.407 and 4.255 us, 5.465 us loaded, 5.389 us at slow and 85 C,
+   peak 0.6556 V at fast and -20 C).
+
 Loop operating point lost at ff, -20 C, 3.3 V and 10 mA
    ``make crossings`` on commit c2ef676 (doc/crossings.rst) stopped the loop bench at
    ff_m20c_3v3 with 10 mA, and at ff with wcs passives, -20 C, 2.0 V and 10 mA: the
