@@ -24,7 +24,9 @@ xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 * capacitance of their own then get some, and the same sample runs to its end
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 gmin=1e-11 cshunt=1e-17
 .save v(xdut.xtop.vref)
-.tran 5n 20u
+* VREF comes within 0.1 mV of its 20 us value by 11 us at every corner, and a 20 ns cap
+* moves the settle time by at most 0.02 us against 5 ns, at less than half the cost
+.tran 20n 14u
 
 .control
 run

@@ -18,7 +18,9 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout)
-.tran 20n 40u
+* the cap only sets the step on the flat stretches, because each enable edge still cuts
+* it to a tenth of the 20 ns edge
+.tran 100n 40u
 
 .control
 run

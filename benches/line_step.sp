@@ -3,8 +3,9 @@ line_step: VIN 2.0 to 3.3 V and back with 1 us edges after a full power-up
 .include benches/enables.inc
 .param iload=10m
 
-* the steps span the whole input range at every corner, whatever the corner's own VIN
-vvin vin_src 0 pwl(0 0 0.2u 2.0 30u 2.0 31u 3.3 50u 3.3 51u 2.0)
+* the steps span the whole input range at every corner, whatever the corner's own VIN,
+* and each level is held 9 us (VOUT is back within 0.3 mV about 5 us after an edge)
+vvin vin_src 0 pwl(0 0 0.2u 2.0 30u 2.0 31u 3.3 40u 3.3 41u 2.0)
 rvin vin_src vin 0.1
 vao ao_src 0 pwl(0 0 0.2u {vdd_ao})
 rao ao_src vdd_ao 1
@@ -17,7 +18,9 @@ rload vout 0 {1.2 / iload}
 * seed 12 at slow stopped at the enable edge with "timestep too small" in Q2 unit x412
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 gmin=1e-11
 .save v(vout) v(cmp)
-.tran 10n 70u
+* a cap of 20, 30, 40 or 50 ns stopped the run at tt in the up-step (30.14 to 30.16 us)
+* with "timestep too small" in Q2 unit x412, so the cap stays at 10 ns
+.tran 10n 50u
 
 .control
 run

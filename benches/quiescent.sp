@@ -15,7 +15,7 @@ xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save i(vvin) v(vout)
-.tran 20n 100u
+.tran 100n 100u
 
 .control
 run

@@ -18,7 +18,7 @@ bload vout 0 i = 1e-3 * v(step) * v(vout) / 1.2
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout) v(cmp) v(vdd_ao)
-.tran 10n 60u
+.tran 10n 50u
 
 .control
 run

@@ -305,6 +305,17 @@ Timestep too small at the enable edge over mismatch
    nominal figures unchanged (3.417 us, 5.496 us loaded). line_step, which passed its
    30 samples in the same CI run, does not carry it.
 
+Timestep too small in the line step with a wider cap
+   With its time-step cap raised from 10 ns to 20, 30, 40 or 50 ns, line_step at tt with
+   0.1 mA stopped in the VIN up-step, 0.14 to 0.16 us after the edge began, with
+   "timestep too small" in Q2 unit x412. 20 ns with cshunt=1e-17 stopped the same way,
+   and caps of 8, 9, 12, 15 and 25 ns ran to the end (the deck run directly by ngspice,
+   VIN stepping at 30 and 50 us or at 30 and 40 us). Up to the stop, VREF, na, nb, nq2
+   and the mirror gate moved smoothly with VIN. The case needs no mismatch and stops
+   after about 35 s of one core, so it is a quick one for studying this failure. The
+   cap stays at 10 ns, and the bench is shortened instead by holding each VIN level for
+   9 us rather than 19 us.
+
 Loop operating point lost at ff, -20 C, 3.3 V and 10 mA
    ``make crossings`` on commit c2ef676 (doc/crossings.rst) stopped the loop bench at
    ff_m20c_3v3 with 10 mA, and at ff with wcs passives, -20 C, 2.0 V and 10 mA: the

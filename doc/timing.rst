@@ -82,3 +82,46 @@ because every sample count in it is one that a row names.
 A whole-regulator dc run stays under the 2 core-minutes that the plan allows (54 s on
 the slow day); CI stayed under its 30-minute aim up to the run of 7e6b99a, not in
 the runs of 271d028 and e8470f9, and again in the runs of e30dc05, fb63dff, 4587e08 and 7d9b5dd.
+
+Bench costs
+-----------
+
+The transient benches that CI repeats most were made cheaper by run length and time-step
+cap alone, with every row, corner, sample, ``at`` case and solver option kept. The
+figures below are the ngspice user time of one run at tt (the mean of two rounds, one
+run at a time on this machine, in copies of the run folders of ``signoff sim``) and the
+transient iterations that ngspice counts, for the decks of da9286e and the changed ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before
+     - after
+     - runs in CI
+   * - bg_start
+     - 5 ns cap, 20 us: 34.3 s, 11869 iterations
+     - 20 ns cap, 14 us: 16.3 s, 5410 iterations
+     - 74 (crossings and the start-up fault included)
+   * - line_step (10 mA)
+     - 10 ns cap, VIN steps at 30 and 50 us, 70 us: 65.5 s, 22727 iterations
+     - 10 ns cap, VIN steps at 30 and 40 us, 50 us: 51.4 s, 18720 iterations
+     - 36
+   * - dc
+     - 20 ns cap, 40 us: 35.3 s, 12463 iterations
+     - 100 ns cap, 40 us: 26.9 s, 9754 iterations
+     - 46 (the amplifier fault included)
+   * - quiescent
+     - 20 ns cap, 100 us: 79.9 s, 21410 iterations
+     - 100 ns cap, 100 us: 53.6 s, 13977 iterations
+     - 2
+   * - step
+     - 10 ns cap, 60 us: 20409 iterations
+     - 10 ns cap, 50 us: 18409 iterations
+     - 3, and 3 more in the model bench
+
+Most of what remains in line_step and dc is the power-up. Its first 20 us take about
+33 s of one core at tt, most of it at the enable edges, the start-up's release and the
+soft-start, where the error control and not the cap sets the step. line_step keeps its
+10 ns cap because wider caps stopped it in the VIN step (design notes, "Timestep too
+small in the line step with a wider cap").
