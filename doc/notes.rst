@@ -331,6 +331,7 @@ Second enable stopped at the enable edge
    ``signoff sim`` of bg_start at slow and fast gave the same figures as before
    within 0.05 us (3.407 and 4.255 us, 5.465 us loaded, 5.389 us at slow and 85 C,
    peak 0.6556 V at fast and -20 C).
+
 Timestep too small in the line step with a wider cap
    With its time-step cap raised from 10 ns to 20, 30, 40 or 50 ns, line_step at tt with
    0.1 mA stopped in the VIN up-step, 0.14 to 0.16 us after the edge began, with
