@@ -9,9 +9,12 @@ vao ao_src 0 pwl(0 0 0.2u {vdd_ao})
 rao ao_src vdd_ao 1
 
 * clock, reset and enable from the chip, buffered on vdd_ao
+* EN rises at 5 us, falls at 32 us once the first wake-up has settled, and rises
+* again 3 us later. Each window after a rising edge outlasts the 25 us limit, so
+* that a wake-up that never arrives reads as a miss.
 vclk clk_src 0 pulse(0 {vdd_ao} 0 5n 5n 495n 1u)
 vrst rst_src 0 pwl(0 0 1u 0 1.02u {vdd_ao})
-ven en_src 0 pwl(0 0 5u 0 5.02u {vdd_ao})
+ven en_src 0 pwl(0 0 5u 0 5.02u {vdd_ao} 32u {vdd_ao} 32.02u 0 35u 0 35.02u {vdd_ao})
 rclk clk_src clk_in 1k
 rrst rst_src rst_in 1k
 ren en_src en_in 1k
@@ -41,7 +44,7 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout) v(pg)
-.tran 10n 40u
+.tran 10n 62u
 
 .control
 run

@@ -255,17 +255,41 @@ def area(run):
     return core, blocks, sequencer, mim_total
 
 
-def enable_edge(bench):
-    """The enable edge that a bench's post script measures from, in us."""
+def post_times(post, bench):
+    """The times, in us, that follow the bench's name in its post command."""
+    words = post.split()
+    if bench not in words:
+        raise DatasheetError(f"the post command {post!r} does not name {bench}")
+    try:
+        times = [float(word) * 1e6 for word in words[words.index(bench) + 1:]]
+    except ValueError:
+        raise DatasheetError(f"the post command {post!r} holds a time that is not a number") from None
+    if not times:
+        raise DatasheetError(f"the post command {post!r} gives no time")
+    return times
+
+
+def bench_times(bench):
     with open(ROOT / "signoff" / "design" / "rotlyn.design.toml", "rb") as handle:
         benches = tomllib.load(handle).get("bench", [])
     for entry in benches:
         if entry["name"] == bench and "post" in entry:
-            try:
-                return float(entry["post"].split()[-1]) * 1e6
-            except ValueError:
-                break
-    raise DatasheetError(f"no enable time in the post script of bench {bench}")
+            return post_times(entry["post"], bench)
+    raise DatasheetError(f"no post command for bench {bench}")
+
+
+def enable_edge(bench):
+    """The enable edge that a bench's post script measures from, in us."""
+    return bench_times(bench)[0]
+
+
+def wake_times(times):
+    """EN's first rise, its fall, its second rise and the run's end from the wake
+    bench's post command, in us."""
+    if len(times) != 4 or not times[0] < times[1] < times[2] < times[3]:
+        raise DatasheetError(f"the wake bench's post command gives {times}, not EN's rise, fall, "
+                             "second rise and the run's end in order")
+    return times
 
 
 def model_enable_edge(path):
@@ -328,7 +352,7 @@ def plot_step(run, run_name, path):
     save(figure, path)
 
 
-def plot_wake(run, run_name, path):
+def plot_wake(run, run_name, path, times):
     folders = sorted((run / "spec" / "wake").glob("*/wake.dat"))
     found = {corner_of(folder.parent.name) for folder in folders}
     if not set(CORNERS) <= found:
@@ -338,27 +362,38 @@ def plot_wake(run, run_name, path):
         raise DatasheetError(f"expected one seq_bench wake_model.dat in {run}, found {len(model_files)}")
 
     # each run from its own EN edge, since the two benches raise EN at different times
-    transistor_edge = enable_edge("wake")
+    rise, fall, rise_again, stop = wake_times(times)
     model_edge = model_enable_edge(model_files[0].parent / "seq_power_up.dat")
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(8, 4.2), sharex="col", sharey="row")
+    (first_top, second_top), (first_bottom, second_bottom) = axes
     for path_dat in folders:
         name = path_dat.parent.name
         data = read_dat(path_dat, ["time", "vout", "pg"])
         style = "-" if name.endswith("_0") else "-."
+        colour = COLOURS[corner_of(name)]
         label = name.replace("_iload_", ", ").replace("10m", "10 mA").replace(", 0", ", 0 mA") + ", extracted"
-        time = data["time"] * 1e6 - transistor_edge
-        top.plot(time, data["vout"], style, color=COLOURS[corner_of(name)], label=label)
-        bottom.plot(time, data["pg"], style, color=COLOURS[corner_of(name)])
+        time = data["time"] * 1e6
+        first = time <= fall
+        first_top.plot(time[first] - rise, data["vout"][first], style, color=colour, label=label)
+        first_bottom.plot(time[first] - rise, data["pg"][first], style, color=colour)
+        second = time >= fall
+        second_top.plot(time[second] - rise_again, data["vout"][second], style, color=colour)
+        second_bottom.plot(time[second] - rise_again, data["pg"][second], style, color=colour)
     model = read_dat(model_files[0], ["time", "vout", "pg"])
     time = model["time"] * 1e6 - model_edge
-    top.plot(time, model["vout"], "--", color="black", label=f"model, {model_files[0].parent.name}")
-    bottom.plot(time, model["pg"], "--", color="black")
-    top.set_ylabel("VOUT (V)")
-    bottom.set_ylabel("PG (V)")
-    bottom.set_xlabel("time from EN rising (us)")
-    bottom.set_xlim(left=-1)
-    top.legend(fontsize=6, ncol=2)
+    first_top.plot(time, model["vout"], "--", color="black", label=f"model, {model_files[0].parent.name}")
+    first_bottom.plot(time, model["pg"], "--", color="black")
+
+    first_top.set_title("first enable", fontsize=8)
+    second_top.set_title(f"second enable, {rise_again - fall:.0f} us after EN fell", fontsize=8)
+    first_top.set_ylabel("VOUT (V)")
+    first_bottom.set_ylabel("PG (V)")
+    first_bottom.set_xlabel("time from EN rising (us)")
+    second_bottom.set_xlabel("time from EN rising again (us)")
+    first_bottom.set_xlim(-1, fall - rise)
+    second_bottom.set_xlim(fall - rise_again, stop - rise_again)
+    first_top.legend(fontsize=6, ncol=2)
     stamp(figure, f"wake bench (extracted core) and seq_bench (model), {run_name}")
     save(figure, path)
     return model_files[0].parent.name
@@ -410,7 +445,9 @@ def write(run, out):
 
     plot_phase_margin(rows, specs["phase_margin"], run_name, out / "datasheet_phase_margin.png")
     plot_step(run, run_name, out / "datasheet_load_step.png")
-    model_folder = plot_wake(run, run_name, out / "datasheet_wake.png")
+    wake_edges = wake_times(bench_times("wake"))
+    wake_low = wake_edges[2] - wake_edges[1]
+    model_folder = plot_wake(run, run_name, out / "datasheet_wake.png", wake_edges)
     plot_bg_start(run, run_name, out / "datasheet_bg_start.png")
     plot_vref_temperature(run, run_name, out / "datasheet_vref_temperature.png")
 
@@ -561,7 +598,8 @@ timed at the slow and fast corners with a 5% derate. Its worst setup slack is
 
    Wake-up at every corner at 0 and 10 mA (extracted, wake bench) and the model's
    own wake-up (seq_bench bench, folder {model_folder}), each from its own EN edge,
-   {run_name}.
+   {run_name}. On the right, the same runs from EN's second rising edge, after EN
+   had been low for {wake_low:.0f} us.
 
 .. figure:: datasheet_bg_start.png
    :width: 60%

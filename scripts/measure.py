@@ -174,6 +174,28 @@ def wake(columns, start, pg_threshold, band=VOUT_BAND, tolerance=0.02, final_win
     return max(t_vout, t_pg), float(np.max(vout)), final
 
 
+def stretch(columns, begin, end):
+    """The columns from the last point at or before begin to the last point at or before end."""
+    time = columns["time"]
+    first = max(int(np.searchsorted(time, begin, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, end, side="right"))
+    return {name: values[first:last] for name, values in columns.items()}
+
+
+def rewake(columns, start, fall, restart, stop, pg_threshold):
+    """The first wake-up from start, measured on the run up to EN's fall, and the second
+    from restart to the end of the run: time and VOUT's peak of each, and the first
+    wake-up's final value."""
+    time = columns["time"]
+    if not start < fall < restart < stop:
+        raise MeasureError(f"EN edges {start:g}, {fall:g} and {restart:g} s and the stop at {stop:g} s are out of order")
+    if time.size < 2 or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before its stop at {stop:g} s")
+    t_wake, peak, final = wake(stretch(columns, time[0], fall), start, pg_threshold)
+    t_rewake, rewake_peak, _ = wake(stretch(columns, restart, time[-1]), restart, pg_threshold)
+    return t_wake, peak, final, t_rewake, rewake_peak
+
+
 def longest_low(time, value, threshold, start):
     """Longest stretch after start with value at or below threshold; one still open at the
     end of the run counts to the end."""
@@ -212,7 +234,7 @@ def line_step(columns, start, cmp_threshold):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py loop | wake START_S | bg_start START_S | line_step START_S")
+        raise MeasureError("usage: measure.py loop | wake EN_RISE_S EN_FALL_S EN_RISE_AGAIN_S STOP_S | bg_start START_S | line_step START_S")
     kind = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -223,15 +245,18 @@ def main(argv):
         print(f"unity-gain frequency {fu:.4g} Hz")
         print(f"pm_deg = {pm:.3f}")
         print(f"gm_db = {gm:.3f}")
-    elif kind == "wake" and len(argv) == 3:
+    elif kind == "wake" and len(argv) == 6:
         columns = read_wrdata(os.path.join(folder, "wake.dat"))
         vdd_ao = os.environ.get("SIGNOFF_VDD_AO")
         if vdd_ao is None:
             raise MeasureError("SIGNOFF_VDD_AO is not set")
-        t_wake, peak, final = wake(columns, float(argv[2]), float(vdd_ao) / 2)
+        start, fall, restart, stop = (float(word) for word in argv[2:6])
+        t_wake, peak, final, t_rewake, rewake_peak = rewake(columns, start, fall, restart, stop, float(vdd_ao) / 2)
         print(f"final vout {final:.5f} V")
         print(f"t_wake_us = {t_wake * 1e6:.3f}")
         print(f"vout_peak_v = {peak:.4f}")
+        print(f"t_rewake_us = {t_rewake * 1e6:.3f}")
+        print(f"rewake_peak_v = {rewake_peak:.4f}")
     elif kind == "bg_start" and len(argv) == 3:
         columns = read_wrdata(os.path.join(folder, "bg_start.dat"))
         settle, final, peak = bandgap_start(columns, float(argv[2]))

@@ -2,6 +2,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
@@ -83,3 +84,60 @@ def test_rtl_parameters(tmp_path):
     rtl.write_text("localparam int OFF_CYCLES = 4;\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.rtl_parameters(rtl)
+
+
+def test_post_times():
+    post = "python3 scripts/measure.py wake 5.01e-6 32.01e-6 35.01e-6 62e-6"
+    assert datasheet.post_times(post, "wake") == pytest.approx([5.01, 32.01, 35.01, 62])
+    assert datasheet.wake_times(datasheet.post_times(post, "wake")) == pytest.approx([5.01, 32.01, 35.01, 62])
+
+
+@pytest.mark.parametrize("post", [
+    "python3 scripts/measure.py wake",
+    "python3 scripts/measure.py wake 5.01e-6 32.01e-6 fall 62e-6",
+    "python3 scripts/measure.py bg_start 1.01e-6",
+])
+def test_bad_post_times_fail(post):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.post_times(post, "wake")
+
+
+@pytest.mark.parametrize("times", [[5.01], [5.01, 35.01, 32.01, 62], [5.01, 32.01, 35.01, 60, 62]])
+def test_wake_times_need_four_in_order(times):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wake_times(times)
+
+
+def write_columns(path, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def wake_run(folder, corners):
+    time = np.linspace(0, 62e-6, 621)
+    vout = np.where(time < 32e-6, np.clip((time - 7e-6) / 10e-6, 0, 1) * 1.2,
+                    np.clip((time - 37e-6) / 10e-6, 0, 1) * 1.2)
+    pg = np.where((time > 24e-6) & (time < 32e-6) | (time > 54e-6), 1.2, 0.0)
+    for corner in corners:
+        for load in ["0", "10m"]:
+            write_columns(folder / "spec" / "wake" / f"{corner}_iload_{load}" / "wake.dat",
+                          {"time": time, "vout": vout, "pg": pg})
+    model = folder / "spec" / "seq_bench" / "tt"
+    write_columns(model / "wake_model.dat", {"time": time[:300], "vout": vout[:300], "pg": pg[:300]})
+    write_columns(model / "seq_power_up.dat", {"time": time[:300], "en": np.where(time[:300] > 3e-6, 1.2, 0.0)})
+
+
+def test_wake_plot_of_both_enables(tmp_path):
+    wake_run(tmp_path, ["tt", "slow", "fast"])
+    out = tmp_path / "wake.png"
+    assert datasheet.plot_wake(tmp_path, "test", out, [5.01, 32.01, 35.01, 62]) == "tt"
+    assert out.stat().st_size > 0
+
+
+def test_wake_plot_needs_every_corner(tmp_path):
+    wake_run(tmp_path, ["tt", "slow"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.plot_wake(tmp_path, "test", tmp_path / "wake.png", [5.01, 32.01, 35.01, 62])

@@ -124,6 +124,146 @@ def test_wake_of_stuck_output_misses(level):
     assert peak == pytest.approx(level)
 
 
+def rewake_columns(first, second, stop=62e-6):
+    """Two wake-ups, EN rising at 5 and 35 us and falling at 32 us, each given as
+    (VOUT ramp end, PG rise, VOUT peak); a ramp end or PG rise of None never arrives.
+    The outputs follow EN's fall 20 ns late."""
+    time = np.linspace(0, stop, int(round(stop / 1e-9 / 10)) + 1)
+    vout = np.zeros_like(time)
+    pg = np.zeros_like(time)
+    for (t_vout, t_pg, peak), begin, end in [(first, 5e-6, 32.02e-6), (second, 35e-6, stop + 1e-6)]:
+        inside = (time >= begin) & (time < end)
+        if t_vout is None:
+            ramp = 0.5 * np.clip((time - begin) / 20e-6, 0, 1)
+        else:
+            ramp = 1.2 * np.clip((time - begin - 2e-6) / (t_vout - begin - 2e-6), 0, 1)
+            ramp = ramp + (peak - 1.2) * ((time >= t_vout) & (time < t_vout + 1e-6))
+        vout = np.where(inside, ramp, vout)
+        if t_pg is not None:
+            pg = np.where(inside, 1.2 * np.clip((time - t_pg) / 20e-9 + 0.5, 0, 1), pg)
+    # discharge while EN is low
+    vout = np.where((time >= 32.02e-6) & (time < 35e-6), 1.2 * np.exp(-(time - 32.02e-6) / 0.3e-6), vout)
+    return {"time": time, "vout": vout, "pg": pg}
+
+
+EDGES = (5e-6, 32e-6, 35e-6, 62e-6)
+
+
+def test_rewake_of_two_wake_ups():
+    columns = rewake_columns((19e-6, 24e-6, 1.25), (50e-6, 55e-6, 1.22))
+    t_wake, peak, final, t_rewake, rewake_peak = measure.rewake(columns, *EDGES, 0.6)
+    assert t_wake == pytest.approx(19e-6, abs=1e-9)
+    assert peak == pytest.approx(1.25)
+    assert final == pytest.approx(1.2)
+    assert t_rewake == pytest.approx(20e-6, abs=1e-9)
+    assert rewake_peak == pytest.approx(1.22)
+
+
+def test_first_wake_up_as_from_a_single_enable():
+    columns = rewake_columns((19e-6, 24e-6, 1.25), (50e-6, 55e-6, 1.22))
+    first = measure.stretch(columns, 0.0, 32e-6)
+    alone = measure.wake(first, 5e-6, 0.6)
+    assert measure.rewake(columns, *EDGES, 0.6)[:3] == alone
+    assert first["time"][-1] == pytest.approx(32e-6)
+
+
+@pytest.mark.parametrize("first, second", [((1.25, 20e-6), (1.22, 16e-6)), ((1.22, 16e-6), (1.25, 20e-6))])
+def test_rewake_keeps_each_wake_up_apart(first, second):
+    peak_1, wake_1 = first
+    peak_2, wake_2 = second
+    columns = rewake_columns((5e-6 + wake_1 - 1e-6, 5e-6 + wake_1, peak_1),
+                             (35e-6 + wake_2 - 1e-6, 35e-6 + wake_2, peak_2))
+    t_wake, peak, _, t_rewake, rewake_peak = measure.rewake(columns, *EDGES, 0.6)
+    assert (t_wake, t_rewake) == (pytest.approx(wake_1, abs=1e-9), pytest.approx(wake_2, abs=1e-9))
+    assert (peak, rewake_peak) == (pytest.approx(peak_1), pytest.approx(peak_2))
+
+
+@pytest.mark.parametrize("t_vout, t_pg", [(45e-6, 52e-6), (52e-6, 45e-6)])
+def test_rewake_takes_the_later_of_vout_and_pg(t_vout, t_pg):
+    columns = rewake_columns((19e-6, 24e-6, 1.2), (t_vout, t_pg, 1.2))
+    t_rewake = measure.rewake(columns, *EDGES, 0.6)[3]
+    t_band = 37e-6 + 0.98 * (t_vout - 37e-6)
+    assert t_rewake == pytest.approx(max(t_band, t_pg) - 35e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("second", [(None, 50e-6, 1.2), (50e-6, None, 1.2), (None, None, 1.2)])
+def test_rewake_that_never_arrives_gives_the_run_length(second):
+    columns = rewake_columns((19e-6, 24e-6, 1.2), second)
+    t_wake, _, _, t_rewake, _ = measure.rewake(columns, *EDGES, 0.6)
+    assert t_wake == pytest.approx(19e-6, abs=1e-9)
+    assert t_rewake == pytest.approx(27e-6)
+
+
+def test_first_wake_up_that_never_arrives_gives_its_length():
+    columns = rewake_columns((None, 24e-6, 1.2), (50e-6, 55e-6, 1.2))
+    t_wake, _, _, t_rewake, _ = measure.rewake(columns, *EDGES, 0.6)
+    assert t_wake == pytest.approx(27e-6)
+    assert t_rewake == pytest.approx(20e-6, abs=1e-9)
+
+
+def test_rewake_with_pg_ending_low_gives_the_run_length():
+    columns = rewake_columns((19e-6, 24e-6, 1.2), (50e-6, 55e-6, 1.2))
+    columns["pg"] = np.where(columns["time"] > 60e-6, 0.0, columns["pg"])
+    assert measure.rewake(columns, *EDGES, 0.6)[3] == pytest.approx(27e-6)
+
+
+def test_rewake_refuses_a_run_that_stopped_early():
+    columns = measure.stretch(rewake_columns((19e-6, 24e-6, 1.2), (50e-6, 55e-6, 1.2)), 0.0, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rewake(columns, *EDGES, 0.6)
+
+
+@pytest.mark.parametrize("edges", [(5e-6, 36e-6, 35e-6, 62e-6), (33e-6, 32e-6, 35e-6, 62e-6),
+                                   (5e-6, 32e-6, 63e-6, 62e-6)])
+def test_rewake_refuses_edges_out_of_order(edges):
+    columns = rewake_columns((19e-6, 24e-6, 1.2), (50e-6, 55e-6, 1.2))
+    with pytest.raises(measure.MeasureError):
+        measure.rewake(columns, *edges, 0.6)
+
+
+def write_wake(folder, columns):
+    with open(folder / "wake.dat", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_wake(folder, *edges):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD_AO="1.2")
+    script = os.path.join(HERE, "..", "scripts", "measure.py")
+    words = [f"{edge:g}" for edge in edges]
+    return subprocess.run([sys.executable, script, "wake", *words], env=env, capture_output=True, text=True)
+
+
+def test_wake_command_prints_both_wake_ups(tmp_path):
+    columns = rewake_columns((19e-6, 24e-6, 1.25), (50e-6, 55e-6, 1.22))
+    write_wake(tmp_path, columns)
+    result = run_wake(tmp_path, *EDGES)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures == {"t_wake_us": "19.000", "vout_peak_v": "1.2500",
+                       "t_rewake_us": "20.000", "rewake_peak_v": "1.2200"}
+
+
+@pytest.mark.parametrize("name", ["wake_no_pg.dat", "wrdata_garbled.dat", "absent.dat"])
+def test_wake_command_fails_on_bad_data(tmp_path, name):
+    source = os.path.join(HERE, "cases", name)
+    if os.path.exists(source):
+        with open(source) as handle:
+            (tmp_path / "wake.dat").write_text(handle.read())
+    result = run_wake(tmp_path, *EDGES)
+    assert result.returncode != 0
+    assert "t_wake_us" not in result.stdout and "t_rewake_us" not in result.stdout
+
+
+def test_wake_command_needs_every_edge(tmp_path):
+    columns = rewake_columns((19e-6, 24e-6, 1.2), (50e-6, 55e-6, 1.2))
+    write_wake(tmp_path, columns)
+    result = run_wake(tmp_path, 5e-6)
+    assert result.returncode != 0
+    assert "t_wake_us" not in result.stdout
+
+
 def start_up(time, start, final, overshoot, tau):
     """VREF that rises after start to final with a decaying overshoot."""
     after = np.clip(time - start, 0, None)
