@@ -141,3 +141,8 @@ def test_wake_plot_needs_every_corner(tmp_path):
     wake_run(tmp_path, ["tt", "slow"])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.plot_wake(tmp_path, "test", tmp_path / "wake.png", [5.01, 32.01, 35.01, 62])
+
+
+def test_missing_run_names_the_command(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make test"):
+        datasheet.build(tmp_path / "rotlyn", tmp_path / "out")
