@@ -1,4 +1,4 @@
-wake: EN to VOUT within 2% with PG high, sequencer RTL in d_cosim
+wake: EN to VOUT within 2% with PG high, and again after EN low for 3 us, sequencer RTL in d_cosim
 .include spice/rotlyn_analog.spice
 .param iload=0
 
@@ -8,17 +8,18 @@ rvin vin_src vin 0.1
 vao ao_src 0 pwl(0 0 0.2u {vdd_ao})
 rao ao_src vdd_ao 1
 
-* clock, reset and enable from the chip, buffered on vdd_ao
+* clock, reset and enable from the chip
 * EN rises at 5 us, falls at 32 us once the first wake-up has settled, and rises
-* again 3 us later. Each window after a rising edge outlasts the 25 us limit, so
-* that a wake-up that never arrives reads as a miss.
-vclk clk_src 0 pulse(0 {vdd_ao} 0 5n 5n 495n 1u)
+* again 3 us later. Each window after a rising edge outlasts the specification's 25 us
+* wake-up limit, so that a wake-up that never arrives reads as a miss.
+* The clock drives its bridge straight from the source. A kit buffer there drove
+* nothing else, and its output edge took about 120 time steps at every clock edge,
+* two thirds of the run.
+vclk clk 0 pulse(0 {vdd_ao} 0 5n 5n 495n 1u)
 vrst rst_src 0 pwl(0 0 1u 0 1.02u {vdd_ao})
 ven en_src 0 pwl(0 0 5u 0 5.02u {vdd_ao} 32u {vdd_ao} 32.02u 0 35u 0 35.02u {vdd_ao})
-rclk clk_src clk_in 1k
 rrst rst_src rst_in 1k
 ren en_src en_in 1k
-xclk clk clk_in vdd_ao 0 sg13g2_buf_1
 xrst rst_n rst_in vdd_ao 0 sg13g2_buf_1
 xen en en_in vdd_ao 0 sg13g2_buf_1
 
@@ -44,7 +45,7 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout) v(pg)
-.tran 10n 62u
+.tran 100n 62u
 
 .control
 run

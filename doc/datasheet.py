@@ -393,7 +393,7 @@ def plot_wake(run, run_name, path, times):
     second_bottom.set_xlabel("time from EN rising again (us)")
     first_bottom.set_xlim(-1, fall - rise)
     second_bottom.set_xlim(fall - rise_again, stop - rise_again)
-    first_top.legend(fontsize=6, ncol=2)
+    first_top.legend(fontsize=6, ncol=2, loc="upper left")
     stamp(figure, f"wake bench (extracted core) and seq_bench (model), {run_name}")
     save(figure, path)
     return model_files[0].parent.name

@@ -422,6 +422,25 @@ Icarus and a concatenation
    In Icarus 13, ``$isunknown`` returned 1 on a concatenation of known bits. The
    testbench applies it to a vector instead.
 
+Wake bench time in the clock buffer
+   The wake bench took about 265 s of one core at tt, the longest whole-regulator
+   run in CI. With the second enable it runs for 62 us instead of 40 us, and
+   ``signoff sim`` of wake at tt with 0 mA took 419 s (commit 56faa0a, 10 ns step
+   limit). Half of its 30,214 time points lay within 5 ns of a clock edge, about
+   120 at every edge and a few picoseconds apart, while the kit buffer between the
+   clock source and the sequencer's bridge switched. That buffer drives nothing
+   else. Copies of the same deck run by ngspice directly took 376 s with a 100 ns
+   step limit, 137 s without the buffer and 117 s with both changes. Limits of 200
+   and 500 ns saved nothing more, because the clock's breakpoints every 0.5 us and
+   the circuit's own error control set the steps. The bridge now sees the clock at
+   the first time point past its threshold, so PG rises 0.3 to 0.8 ns later than
+   through the buffer, and the wake-up time moves from 18.995 to 18.996 us at tt and
+   fast (19.996 us at slow, unchanged). The peaks are unchanged to 0.1 mV. The
+   second wake-up, after EN has been low for 3 us, gives the first one's time and
+   peak at tt, slow and fast with 0 and 10 mA (``signoff sim`` of wake at each,
+   before commit), because the discharge leaves VOUT below 1 mV and the sequencer
+   starts again from OFF.
+
 Model
 -----
 
@@ -460,3 +479,114 @@ Sequencer time-out not visible at the ports
    while the comparator is held low, the enables hold for 27 cycles, and PG follows the
    comparator once it is released. A missing or longer time-out is not caught, and
    neither is an OFF state longer than 4 cycles, because the check is a minimum.
+
+Output voltage mismatch
+-----------------------
+
+VOUT's mismatch sigma at tt comes almost wholly from the reference, which reaches
+VOUT doubled. The locked row draws 30 samples with seeds 1 to 30, and any added or
+moved device draws every sample again, so a second draw of 30 is kept beside it.
+Both are runs of the dc bench at tt on commit da9286e
+(``signoff sim signoff/rotlyn.toml dc --corner tt --samples 30``, and the same with
+``--seed 2``, which draws seeds 20001 to 20030). The dc bench prints VOUT alone, so
+VREF comes from copies of each sample's deck that also save it, run by ngspice
+directly. Their VOUT agrees with the signoff runs to the last printed digit in all
+60 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - draw
+     - VOUT mean (V)
+     - VOUT sigma (mV)
+     - 2 VREF sigma (mV)
+     - VOUT - 2 VREF sigma (mV)
+   * - seeds 1 to 30
+     - 1.20103
+     - 9.34
+     - 8.80
+     - 1.64
+   * - seeds 20001 to 20030
+     - 1.20216
+     - 5.54
+     - 5.02
+     - 2.30
+   * - both, pooled
+     -
+     - 7.68
+     - 7.16
+     - 2.00
+
+A draw of 30 estimates a sigma to about 13%, and these two lie further apart than
+that, so the pooled figures are the ones to budget against. The terms below are at
+VOUT. Where no run separates a term, its sigma is taken from the kit's mismatch
+models and its weight from a copy of the bg_mismatch deck at tt without mismatch on
+the same commit, run by ngspice directly with one disturbance at a time: 1 mV in
+series with Q1, with Q2 and with the amplifier's na input, and 50 nA (1.1% of a
+branch) into na, nb and VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - basis
+     - sigma (mV)
+   * - npn pair
+     - kit: area sigma of 10% a unit, so Vbe sigma of 0.431 mV for Q1 (36 units) and
+       0.152 mV for Q2 (288 units). VREF moves by 5.60 and -5.03 mV per mV of Vbe.
+     - 5.06
+   * - bandgap amplifier offset
+     - 0.262 mV (bg_mismatch at tt, 30 samples), 5.95 mV of VREF per mV
+     - 3.12
+   * - bandgap mirror
+     - ratio error sigma 0.179% (bg_mismatch at tt, 30 samples), which is
+       d3 - (d1 + d2)/2 and so gives 0.146% a device. VREF moves by
+       0.55 d1 - 1.58 d2 + d3.
+     - 3.42
+   * - rppd ratios
+     - kit: 0.33% a 2 um by 13 um unit (sheet, width and length terms). R4 has 76
+       units, R5 16, R6a and R6b 132 each.
+     - 0.72
+   * - error amplifier and divider
+     - VOUT - 2 VREF, both draws pooled. The divider's share from the kit is 0.81
+       (0.65% a 2 um by 3.6 um unit, 40 units each side of FB), which leaves 1.83
+       for the amplifier.
+     - 2.00
+   * - root sum of squares
+     -
+     - 7.18
+
+The plan's target is at most 7 mV. The four reference terms add up to 6.90 mV,
+against 7.16 mV from the pooled draws and 5.96 mV from bg_mismatch's VREF sigma
+(2.98 mV over 30 samples, ``signoff sim signoff/rotlyn.toml bg_mismatch --corner tt
+--samples 30`` on commit da9286e). The mirror weighs more than a plain ratio error
+would suggest, because the PTAT current is only 44% of a branch: a current error of
+M2 unbalances the two npn currents and moves VREF by 1.58 times its own size. The
+npn pair is fixed by N = 36 unless the core is redrawn.
+
+Draws with the two-stage bandgap amplifier
+   Any change to the reference redraws every device, so the same two draws and the
+   bg_mismatch run are repeated once the two-stage bandgap amplifier is in, with the
+   same commands, and entered here.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - draw
+        - commit
+        - VOUT mean (V)
+        - VOUT sigma (mV)
+        - 2 VREF sigma (mV)
+        - VOUT - 2 VREF sigma (mV)
+      * - seeds 1 to 30
+        - not run
+        -
+        -
+        -
+        -
+      * - seeds 20001 to 20030
+        - not run
+        -
+        -
+        -
+        -
