@@ -52,6 +52,8 @@ ROWS = [
     ("supply_order_current", "VIN current with VDD_AO absent"),
     ("wakeup_time", "Wake-up, EN to VOUT within 2% and PG high"),
     ("wakeup_overshoot", "VOUT peak during wake-up"),
+    ("rewake_time", "Second wake-up, EN low for 3 us and high again"),
+    ("rewake_overshoot", "VOUT peak during the second wake-up"),
     ("bandgap_startup", "Reference start-up to within 1%"),
     ("bandgap_startup_final", "Reference voltage VREF"),
     ("vref_tempco", "VREF temperature coefficient, -20 to 85 C, box method"),
