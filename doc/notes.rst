@@ -305,6 +305,44 @@ Timestep too small at the enable edge over mismatch
    nominal figures unchanged (3.417 us, 5.496 us loaded). line_step, which passed its
    30 samples in the same CI run, does not carry it.
 
+Second enable stopped at the enable edge
+   With the enables driven in the sequencer's order through kit buffers, switched off
+   at 12 us and on again at 15 us (a copy of the bg_start deck, tt, on commit
+   da9286e), ngspice stopped at 15.0183 us with "timestep too small" in Q2 unit x412,
+   the same failure that the wake bench met at its second en_bias edge. The deck with
+   en_bias alone switched off and on failed at the same instant, and a single enable at
+   15 us ran to its end, so the state that power-down leaves behind was the cause.
+   Compared with a fresh power-up, that state had pu (between the det pull-up's two
+   400 um PMOS, M31 and M36) at 3.32 V with VIN at 2.5 V, the mirror's drain nodes at
+   2.80 V, the amplifier's tail at 0.45 V and a few bias lines below ground. Pulling
+   the tail, vcasp and the kick stack to a rail in power-down, slowing the kick or the
+   enables, cshunt=1e-15, gmin=1e-10, abstol=1e-10 and itl4=50 each left the failure
+   in place or moved it to the first enable. Shortening M31 and M36, or tying their
+   gates to VSS, removed it, and the first enable showed why: there pu went to
+   -64 V and M31's internal body node to -35 V inside Newton's iterations while en_b
+   swept their 200 um2 gates, and the next iterate had to recover from that.
+   M3 already holds det at VIN in power-down, so the pull-up carries no current there
+   and needs no switch. M31 and M36 now have their gates on VSS, which leaves their
+   current in operation unchanged (en_b was low whenever it flowed). The same copy of
+   the deck then ran to its end at tt, slow and fast (VREF 0.6006, 0.6030 and 0.5978 V
+   at the end of the second enable), as did the en_bias-only deck and a deck whose
+   enables reach the reference through an RC of 50 ns, which had failed at its first
+   enable.
+   ``signoff sim`` of bg_start at slow and fast gave the same figures as before
+   within 0.05 us (3.407 and 4.255 us, 5.465 us loaded, 5.389 us at slow and 85 C,
+   peak 0.6556 V at fast and -20 C).
+
+Timestep too small in the line step with a wider cap
+   With its time-step cap raised from 10 ns to 20, 30, 40 or 50 ns, line_step at tt with
+   0.1 mA stopped in the VIN up-step, 0.14 to 0.16 us after the edge began, with
+   "timestep too small" in Q2 unit x412. 20 ns with cshunt=1e-17 stopped the same way,
+   and caps of 8, 9, 12, 15 and 25 ns ran to the end (the deck run directly by ngspice,
+   VIN stepping at 30 and 50 us or at 30 and 40 us). Up to the stop, VREF, na, nb, nq2
+   and the mirror gate moved smoothly with VIN. The case needs no mismatch and stops
+   after about 35 s of one core, so it is a quick one for studying this failure. The
+   cap stays at 10 ns, and the bench is shortened instead by holding each VIN level for
+   9 us rather than 19 us.
+
 Loop operating point lost at ff, -20 C, 3.3 V and 10 mA
    ``make crossings`` on commit c2ef676 (doc/crossings.rst) stopped the loop bench at
    ff_m20c_3v3 with 10 mA, and at ff with wcs passives, -20 C, 2.0 V and 10 mA: the
@@ -395,6 +433,25 @@ Icarus and a concatenation
    In Icarus 13, ``$isunknown`` returned 1 on a concatenation of known bits. The
    testbench applies it to a vector instead.
 
+Wake bench time in the clock buffer
+   The wake bench took about 265 s of one core at tt, the longest whole-regulator
+   run in CI. With the second enable it runs for 62 us instead of 40 us, and
+   ``signoff sim`` of wake at tt with 0 mA took 419 s (commit 56faa0a, 10 ns step
+   limit). Half of its 30,214 time points lay within 5 ns of a clock edge, about
+   120 at every edge and a few picoseconds apart, while the kit buffer between the
+   clock source and the sequencer's bridge switched. That buffer drives nothing
+   else. Copies of the same deck run by ngspice directly took 376 s with a 100 ns
+   step limit, 137 s without the buffer and 117 s with both changes. Limits of 200
+   and 500 ns saved nothing more, because the clock's breakpoints every 0.5 us and
+   the circuit's own error control set the steps. The bridge now sees the clock at
+   the first time point past its threshold, so PG rises 0.3 to 0.8 ns later than
+   through the buffer, and the wake-up time moves from 18.995 to 18.996 us at tt and
+   fast (19.996 us at slow, unchanged). The peaks are unchanged to 0.1 mV. The
+   second wake-up, after EN has been low for 3 us, gives the first one's time and
+   peak at tt, slow and fast with 0 and 10 mA (``signoff sim`` of wake at each,
+   before commit), because the discharge leaves VOUT below 1 mV and the sequencer
+   starts again from OFF.
+
 Model
 -----
 
@@ -433,3 +490,114 @@ Sequencer time-out not visible at the ports
    while the comparator is held low, the enables hold for 27 cycles, and PG follows the
    comparator once it is released. A missing or longer time-out is not caught, and
    neither is an OFF state longer than 4 cycles, because the check is a minimum.
+
+Output voltage mismatch
+-----------------------
+
+VOUT's mismatch sigma at tt comes almost wholly from the reference, which reaches
+VOUT doubled. The locked row draws 30 samples with seeds 1 to 30, and any added or
+moved device draws every sample again, so a second draw of 30 is kept beside it.
+Both are runs of the dc bench at tt on commit da9286e
+(``signoff sim signoff/rotlyn.toml dc --corner tt --samples 30``, and the same with
+``--seed 2``, which draws seeds 20001 to 20030). The dc bench prints VOUT alone, so
+VREF comes from copies of each sample's deck that also save it, run by ngspice
+directly. Their VOUT agrees with the signoff runs to the last printed digit in all
+60 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - draw
+     - VOUT mean (V)
+     - VOUT sigma (mV)
+     - 2 VREF sigma (mV)
+     - VOUT - 2 VREF sigma (mV)
+   * - seeds 1 to 30
+     - 1.20103
+     - 9.34
+     - 8.80
+     - 1.64
+   * - seeds 20001 to 20030
+     - 1.20216
+     - 5.54
+     - 5.02
+     - 2.30
+   * - both, pooled
+     -
+     - 7.68
+     - 7.16
+     - 2.00
+
+A draw of 30 estimates a sigma to about 13%, and these two lie further apart than
+that, so the pooled figures are the ones to budget against. The terms below are at
+VOUT. Where no run separates a term, its sigma is taken from the kit's mismatch
+models and its weight from a copy of the bg_mismatch deck at tt without mismatch on
+the same commit, run by ngspice directly with one disturbance at a time: 1 mV in
+series with Q1, with Q2 and with the amplifier's na input, and 50 nA (1.1% of a
+branch) into na, nb and VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - basis
+     - sigma (mV)
+   * - npn pair
+     - kit: area sigma of 10% a unit, so Vbe sigma of 0.431 mV for Q1 (36 units) and
+       0.152 mV for Q2 (288 units). VREF moves by 5.60 and -5.03 mV per mV of Vbe.
+     - 5.06
+   * - bandgap amplifier offset
+     - 0.262 mV (bg_mismatch at tt, 30 samples), 5.95 mV of VREF per mV
+     - 3.12
+   * - bandgap mirror
+     - ratio error sigma 0.179% (bg_mismatch at tt, 30 samples), which is
+       d3 - (d1 + d2)/2 and so gives 0.146% a device. VREF moves by
+       0.55 d1 - 1.58 d2 + d3.
+     - 3.42
+   * - rppd ratios
+     - kit: 0.33% a 2 um by 13 um unit (sheet, width and length terms). R4 has 76
+       units, R5 16, R6a and R6b 132 each.
+     - 0.72
+   * - error amplifier and divider
+     - VOUT - 2 VREF, both draws pooled. The divider's share from the kit is 0.81
+       (0.65% a 2 um by 3.6 um unit, 40 units each side of FB), which leaves 1.83
+       for the amplifier.
+     - 2.00
+   * - root sum of squares
+     -
+     - 7.18
+
+The plan's target is at most 7 mV. The four reference terms add up to 6.90 mV,
+against 7.16 mV from the pooled draws and 5.96 mV from bg_mismatch's VREF sigma
+(2.98 mV over 30 samples, ``signoff sim signoff/rotlyn.toml bg_mismatch --corner tt
+--samples 30`` on commit da9286e). The mirror weighs more than a plain ratio error
+would suggest, because the PTAT current is only 44% of a branch: a current error of
+M2 unbalances the two npn currents and moves VREF by 1.58 times its own size. The
+npn pair is fixed by N = 36 unless the core is redrawn.
+
+Draws with the two-stage bandgap amplifier
+   Any change to the reference redraws every device, so the same two draws and the
+   bg_mismatch run are repeated once the two-stage bandgap amplifier is in, with the
+   same commands, and entered here.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - draw
+        - commit
+        - VOUT mean (V)
+        - VOUT sigma (mV)
+        - 2 VREF sigma (mV)
+        - VOUT - 2 VREF sigma (mV)
+      * - seeds 1 to 30
+        - not run
+        -
+        -
+        -
+        -
+      * - seeds 20001 to 20030
+        - not run
+        -
+        -
+        -
+        -
