@@ -1,14 +1,16 @@
 loop: regulation loop gain by Tian's method, opened between the divider tap and the error amplifier
 .include spice/rotlyn_analog.spice
-.param iload=0 vac=1 iac=0
+.param iload=0 vac=1 iac=0 up=0
 
-vvin vin_src 0 {vdd}
+* the sources ramp up from zero in the transient that finds the running state, and
+* hold their full values (up = 1) for the operating point after it
+vvin vin_src 0 dc {up*vdd} pwl(0 0 0.2u {vdd})
 rvin vin_src vin 0.1
-vao ao_src 0 {vdd_ao}
+vao ao_src 0 dc {up*vdd_ao} pwl(0 0 0.2u {vdd_ao})
 rao ao_src vdd_ao 1
 
 * enables held on, discharge off, through the kit buffers
-ven en_src 0 {vdd_ao}
+ven en_src 0 dc {up*vdd_ao} pwl(0 0 1u 0 1.02u {vdd_ao})
 ren en_src en_in 1k
 xb1 en_bias en_in vdd_ao 0 sg13g2_buf_1
 xb2 en_amp en_in vdd_ao 0 sg13g2_buf_1
@@ -24,40 +26,172 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 vprobe fb_ea fb dc 0 ac {vac}
 iprobe 0 fb dc 0 ac {iac}
 
-* a first guess for the solver, the reference's branch nodes and mirror gate among it;
-* the checks below prove where it landed. The op at ff, -20 C and 10 mA failed with the
-* gate guessed at VIN - 1.3 V, and the one at ss with bcs passives at VIN - 1.12 V.
-* The start-up is guessed released (run high, det and kick low), the state proved below.
-* The bias lines, the amplifiers' inner nodes and the start-up's released nodes, read from
-* the running operating points at tt, slow and fast with -20 C (those near VIN as offsets
-* from it): without them the op at ff, -20 C, 3.3 V and 10 mA failed gmin stepping,
-* source stepping and the transient op (make crossings on commit c2ef676)
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fb_ea)=0.6 v(xdut.vref)=0.6 v(xdut.na)=0.66 v(xdut.nb)=0.66
-+ v(xdut.gate)={vdd-1.2} v(xdut.run)={vdd} v(xdut.xstartup.det)=0 v(xdut.xstartup.kick)=0
-+ v(xdut.ib_bga)={vdd-1.05} v(xdut.ib_ea)={vdd-0.95} v(xdut.ib_pg)={vdd-0.92}
-+ v(xdut.vcasp)={vdd-1.67} v(xdut.xcore.nq2)=0.6 v(xdut.xcore.d1)={vdd-0.84}
-+ v(xdut.xcore.d2)={vdd-0.84} v(xdut.xcore.d3)={vdd-0.84}
-+ v(xdut.xbgamp.fa)=0.3 v(xdut.xbgamp.fb)=0.3 v(xdut.xbgamp.ns)=0.7 v(xdut.xbgamp.tail)=1.35
-+ v(xdut.xbgamp.p7)={vdd-1.1} v(xdut.xbgamp.nax)=0.66
-+ v(xdut.xea.fold_left)=0.35 v(xdut.xea.fold_right)=0.35 v(xdut.xea.mirror)=0.85
-+ v(xdut.xea.ncasc)=1.1 v(xdut.xea.tail)=1.3 v(xdut.xea.pbias)={vdd-0.95}
-+ v(xdut.xea.pcasc)={vdd-1.12} v(xdut.xea.top_left)={vdd-0.25} v(xdut.xea.top_right)={vdd-0.25}
-+ v(xdut.xstartup.delay)={vdd} v(xdut.xstartup.detn)={vdd} v(xdut.xstartup.k1)={vdd}
-+ v(xdut.xstartup.n0)=0.8 v(xdut.xstartup.s)=1.2
+* the operating point is guessed where a power-up at the same corner and load settled,
+* so that the solver starts next to the running state and the checks below prove it.
+* Fixed guesses were tried first: each change of the reference moved which corner and
+* load failed gmin stepping, source stepping and the transient op, at ff, -20 C and
+* 3.3 V (make crossings on commit c2ef676) and at tt with 10 mA after the det pull-up
+* of the start-up lost its enable switch
+.param guess_vout=0 guess_fb=0 guess_fb_ea=0 guess_vref=0 guess_na=0 guess_nb=0
++ guess_gate=0 guess_run=0 guess_pgate=0 guess_xstartup_det=0 guess_xstartup_kick=0
++ guess_xstartup_pu=0 guess_xstartup_delay=0 guess_xstartup_detn=0 guess_xstartup_k1=0
++ guess_xstartup_n0=0 guess_xstartup_s=0 guess_ib_bga=0 guess_ib_ea=0 guess_ib_pg=0
++ guess_vcasp=0 guess_xcore_nq2=0 guess_xcore_d1=0 guess_xcore_d2=0 guess_xcore_d3=0
++ guess_xbgamp_fa=0 guess_xbgamp_fb=0 guess_xbgamp_ns=0 guess_xbgamp_tail=0
++ guess_xbgamp_p7=0 guess_xbgamp_nax=0 guess_xea_fold_left=0 guess_xea_fold_right=0
++ guess_xea_mirror=0 guess_xea_ncasc=0 guess_xea_tail=0 guess_xea_pbias=0
++ guess_xea_pcasc=0 guess_xea_top_left=0 guess_xea_top_right=0
+.nodeset v(vout)={guess_vout} v(fb)={guess_fb} v(fb_ea)={guess_fb_ea}
++ v(xdut.vref)={guess_vref} v(xdut.na)={guess_na} v(xdut.nb)={guess_nb}
++ v(xdut.gate)={guess_gate} v(xdut.run)={guess_run} v(xdut.pgate)={guess_pgate}
++ v(xdut.xstartup.det)={guess_xstartup_det} v(xdut.xstartup.kick)={guess_xstartup_kick}
++ v(xdut.xstartup.pu)={guess_xstartup_pu} v(xdut.xstartup.delay)={guess_xstartup_delay}
++ v(xdut.xstartup.detn)={guess_xstartup_detn} v(xdut.xstartup.k1)={guess_xstartup_k1}
++ v(xdut.xstartup.n0)={guess_xstartup_n0} v(xdut.xstartup.s)={guess_xstartup_s}
++ v(xdut.ib_bga)={guess_ib_bga} v(xdut.ib_ea)={guess_ib_ea} v(xdut.ib_pg)={guess_ib_pg}
++ v(xdut.vcasp)={guess_vcasp} v(xdut.xcore.nq2)={guess_xcore_nq2}
++ v(xdut.xcore.d1)={guess_xcore_d1} v(xdut.xcore.d2)={guess_xcore_d2}
++ v(xdut.xcore.d3)={guess_xcore_d3} v(xdut.xbgamp.fa)={guess_xbgamp_fa}
++ v(xdut.xbgamp.fb)={guess_xbgamp_fb} v(xdut.xbgamp.ns)={guess_xbgamp_ns}
++ v(xdut.xbgamp.tail)={guess_xbgamp_tail} v(xdut.xbgamp.p7)={guess_xbgamp_p7}
++ v(xdut.xbgamp.nax)={guess_xbgamp_nax} v(xdut.xea.fold_left)={guess_xea_fold_left}
++ v(xdut.xea.fold_right)={guess_xea_fold_right} v(xdut.xea.mirror)={guess_xea_mirror}
++ v(xdut.xea.ncasc)={guess_xea_ncasc} v(xdut.xea.tail)={guess_xea_tail}
++ v(xdut.xea.pbias)={guess_xea_pbias} v(xdut.xea.pcasc)={guess_xea_pcasc}
++ v(xdut.xea.top_left)={guess_xea_top_left} v(xdut.xea.top_right)={guess_xea_top_right}
 
 * the whole regulator's operating point converges only with a shunt on every node;
 * 1 Tohm draws at most 3.3 pA.
 * klu: with the sparse solver the op at ff, -20 C and 10 mA failed gmin stepping, source
 * stepping and the transient op; KLU found it at once (the deck run directly by ngspice)
-.options rshunt=1e12 klu
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 klu
 
 .control
+save v(vout) v(fb) v(fb_ea) v(xdut.vref) v(xdut.na) v(xdut.nb) v(xdut.gate) v(xdut.run)
+save v(xdut.pgate) v(xdut.xstartup.det) v(xdut.xstartup.kick) v(xdut.xstartup.pu)
+save v(xdut.xstartup.delay) v(xdut.xstartup.detn) v(xdut.xstartup.k1)
+save v(xdut.xstartup.n0) v(xdut.xstartup.s) v(xdut.ib_bga) v(xdut.ib_ea) v(xdut.ib_pg)
+save v(xdut.vcasp) v(xdut.xcore.nq2) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.d3)
+save v(xdut.xbgamp.fa) v(xdut.xbgamp.fb) v(xdut.xbgamp.ns) v(xdut.xbgamp.tail)
+save v(xdut.xbgamp.p7) v(xdut.xbgamp.nax) v(xdut.xea.fold_left) v(xdut.xea.fold_right)
+save v(xdut.xea.mirror) v(xdut.xea.ncasc) v(xdut.xea.tail) v(xdut.xea.pbias)
+save v(xdut.xea.pcasc) v(xdut.xea.top_left) v(xdut.xea.top_right) v(vin) vprobe#branch
+tran 100n 24u
+let n_end = length(time) - 1
+let late = time ge (time[n_end] - 3u)
+let vout_drift = vecmax(abs(v(vout) - v(vout)[n_end]) * late)
+let powered = abs(v(xdut.vref)[n_end] - 0.6) lt 0.03 & abs(v(vout)[n_end] - 1.2) lt 0.06 & vout_drift lt 1e-3
+if powered = 0
+  echo "error: the power-up did not settle into a running regulator"
+  quit 1
+end
+foreach node vout fb fb_ea
+  let settled_value = v($node)[n_end]
+  alterparam guess_$node = $&settled_value
+end
+foreach node vref na nb gate run pgate ib_bga ib_ea ib_pg vcasp
+  let settled_value = v(xdut.$node)[n_end]
+  alterparam guess_$node = $&settled_value
+end
+foreach node det kick pu delay detn k1 n0 s
+  let settled_value = v(xdut.xstartup.$node)[n_end]
+  alterparam guess_xstartup_$node = $&settled_value
+end
+foreach node nq2 d1 d2 d3
+  let settled_value = v(xdut.xcore.$node)[n_end]
+  alterparam guess_xcore_$node = $&settled_value
+end
+foreach node fa fb ns tail p7 nax
+  let settled_value = v(xdut.xbgamp.$node)[n_end]
+  alterparam guess_xbgamp_$node = $&settled_value
+end
+foreach node fold_left fold_right mirror ncasc tail pbias pcasc top_left top_right
+  let settled_value = v(xdut.xea.$node)[n_end]
+  alterparam guess_xea_$node = $&settled_value
+end
+alterparam up = 1
+let vin_dc = v(vin)[n_end]
+set vin_level = $&vin_dc
+reset
+
 op
 let vref_op = v(xdut.vref)
 let vout_op = v(vout)
 let run_op = v(xdut.run)
 let proven = 0
 let proven = abs(vref_op - 0.6) lt 0.03 & abs(vout_op - 1.2) lt 0.06 & run_op gt 0.8 * v(vin)
+
+* second try from fixed guesses, those near VIN as offsets from it, read from the running
+* operating points at tt, slow and fast with -20 C; the settled guesses missed at slow
+* with 10 mA, and these alone at tt with 10 mA and at slow with 1 mA
+if proven = 0
+  echo "note: no running operating point from the settled guesses, trying fixed ones"
+  alterparam guess_vout = 1.2
+  alterparam guess_fb = 0.6
+  alterparam guess_fb_ea = 0.6
+  alterparam guess_vref = 0.6
+  alterparam guess_na = 0.66
+  alterparam guess_nb = 0.66
+  alterparam guess_xstartup_det = 0
+  alterparam guess_xstartup_kick = 0
+  alterparam guess_xcore_nq2 = 0.6
+  alterparam guess_xbgamp_fa = 0.3
+  alterparam guess_xbgamp_fb = 0.3
+  alterparam guess_xbgamp_ns = 0.7
+  alterparam guess_xbgamp_tail = 1.35
+  alterparam guess_xbgamp_nax = 0.66
+  alterparam guess_xea_fold_left = 0.35
+  alterparam guess_xea_fold_right = 0.35
+  alterparam guess_xea_mirror = 0.85
+  alterparam guess_xea_ncasc = 1.1
+  alterparam guess_xea_tail = 1.3
+  alterparam guess_xstartup_n0 = 0.8
+  alterparam guess_xstartup_s = 1.2
+  let guess = $vin_level - 1.2
+  alterparam guess_gate = $&guess
+  let guess = $vin_level - 0
+  alterparam guess_run = $&guess
+  let guess = $vin_level - 0.9
+  alterparam guess_pgate = $&guess
+  let guess = $vin_level - 1.05
+  alterparam guess_ib_bga = $&guess
+  let guess = $vin_level - 0.95
+  alterparam guess_ib_ea = $&guess
+  let guess = $vin_level - 0.92
+  alterparam guess_ib_pg = $&guess
+  let guess = $vin_level - 1.67
+  alterparam guess_vcasp = $&guess
+  let guess = $vin_level - 0.84
+  alterparam guess_xcore_d1 = $&guess
+  let guess = $vin_level - 0.84
+  alterparam guess_xcore_d2 = $&guess
+  let guess = $vin_level - 0.84
+  alterparam guess_xcore_d3 = $&guess
+  let guess = $vin_level - 1.1
+  alterparam guess_xbgamp_p7 = $&guess
+  let guess = $vin_level - 0.95
+  alterparam guess_xea_pbias = $&guess
+  let guess = $vin_level - 1.12
+  alterparam guess_xea_pcasc = $&guess
+  let guess = $vin_level - 0.25
+  alterparam guess_xea_top_left = $&guess
+  let guess = $vin_level - 0.25
+  alterparam guess_xea_top_right = $&guess
+  let guess = $vin_level - 0
+  alterparam guess_xstartup_delay = $&guess
+  let guess = $vin_level - 0
+  alterparam guess_xstartup_detn = $&guess
+  let guess = $vin_level - 0
+  alterparam guess_xstartup_k1 = $&guess
+  let guess = $vin_level - 0
+  alterparam guess_xstartup_pu = $&guess
+  reset
+  op
+  let vref_op = v(xdut.vref)
+  let vout_op = v(vout)
+  let run_op = v(xdut.run)
+  let proven = abs(vref_op - 0.6) lt 0.03 & abs(vout_op - 1.2) lt 0.06 & run_op gt 0.8 * v(vin)
+end
 if proven
   echo "operating point: vref $&vref_op V, vout $&vout_op V"
   set vout_first = $&vout_op

@@ -222,3 +222,38 @@ findings were mended at their causes with no limit eased.
        faults check of the CI run catches the dead injection device. A patched copy
        run directly with ngspice before the start-up repair gave 18.99 us and a final VREF of 0 V at
        tt
+
+Review of the built specification
+---------------------------------
+
+The built specification (commit da9286e, every configuration SIGNOFF PASS with the
+two-stage bandgap amplifier pending) was reviewed by running held-out benches on a
+copy and by reading the reference, its start-up and the README as a new user meets
+them. The findings below belong to the reference, the wake-up and the project's own
+commands. RV6, RV11, RV12 and RV15 (below the input range, the adaptive mode and the
+output short) are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 18 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - RV7
+     - EN low for 3 us and then high stopped ngspice with "timestep too small" in a
+       Q2 unit at the second en_bias edge, at tt, slow and fast, so a second
+       wake-up was shown nowhere on transistors.
+     - high
+     - The det pull-up of startup_bias (M31 and M36, 400 um PMOS in series) was
+       switched by en_b. Their gates swept by the enable edge threw the node between
+       them tens of volts inside Newton's iterations, and power-down left that node
+       above VIN. M3 already holds det at VIN in power-down, so the pull-up needs no
+       switch, and both gates now sit on VSS (doc/notes.rst, "Second enable stopped
+       at the enable edge").
+     - rewake_time and rewake_overshoot: the wake bench ends with EN low for 3 us and
+       high again, at every corner with 0 and 10 mA
+     - RV7_RESULT

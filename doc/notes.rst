@@ -358,6 +358,23 @@ Loop operating point lost at ff, -20 C, 3.3 V and 10 mA
    failing runs then converged, and the eight other loop runs of the crossings gave
    the same figures as before to the last printed digit.
 
+Loop operating point after the det pull-up change
+   With the det pull-up's gates on VSS (the second-enable repair above), the loop
+   bench's fixed first guess no longer found the running operating point at tt with
+   10 mA and at slow with 1 mA (``signoff sim`` of loop at tt, slow and fast), nor at
+   ff, -20 C and 3.3 V in ``make crossings``. Guessing pu and the pass gate as well
+   moved the failures to other loads and corners, and ngspice's transient operating
+   point (optran, with and without a supply ramp) stopped with "timestep too small".
+   The bench now powers the regulator up first, with VIN and VDD_AO ramped from zero
+   and every enable high, checks that VREF and VOUT have settled, and guesses 40 nodes
+   at their settled values. That found the running point in every run at tt, slow and
+   fast but those at slow with 10 mA (with and without -20 C), where the fixed
+   guesses, kept as a second try, found it. Every run gave the figures of commit da9286e to the printed
+   digit (69.484 deg and 8.614 dB at fast with -20 C and no load, 81.885 deg at slow
+   with 10 mA). In ``make crossings``, ss and ff with typical passives at VIN 2.0 V and
+   10 mA still find no running point with either guess, although the power-up before
+   the op settles there; both are listed in signoff/pending.
+
 Amplifier offset after the sinks were widened
    With the sinks at 16u/10u (160 um2) the amplifier's offset sigma was 0.386 mV
    against the stretch row's 0.3 mV, and VOUT's sigma 9.60 mV against 10 mV
