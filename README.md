@@ -8,7 +8,9 @@ power-down in a fixed order.
 
 The reference is a current-mode bandgap: a PTAT current (delta Vbe of a 36:288 unit
 npn13G2 pair across R5) and a CTAT current (Vbe across R6) are summed in an hv PMOS
-mirror and copied into R4, which gives VREF = 0.6 V. A folded-cascode error amplifier
+mirror and copied into R4, which gives VREF = 0.6 V. A two-stage amplifier holds the two
+branch nodes equal: a low-gain PMOS pair with rppd loads at the branch nodes drives a
+degenerated folded cascode whose output is the mirror gate. A folded-cascode error amplifier
 drives a 1.2 mm hv PMOS pass device, and an rppd divider closes the loop at VOUT/2.
 
 ## Block diagram
