@@ -173,7 +173,7 @@ cascodes' current and the share of their Vgs mismatch} 1000 -220 0 0 0.2 0.2 {}
 T {cascode gates on the first stage's tail node. 75 um2 at W/L 1/3: at 3u/30u the
 fold node sat at 0.15 V at slow and 85 C, the sinks went into triode and took
 three quarters of the signal, and the loop ran at 105 kHz there} 1420 -380 0 0 0.2 0.2 {}
-T {load mirror 0.5 uA (slow, 85 C) to 1 uA (fast, -20 C) a side; kept small so that
+T {load mirror 0.3 uA (slow, 85 C) to 1 uA (fast, -20 C) a side; kept small so that
 p7 settles ahead of the gate at enable} 1420 -820 0 0 0.2 0.2 {}
 T {C1 to VIN sets the unity-gain frequency} 1740 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -720 0 0 {name=M12 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -184,39 +184,28 @@ C {devices/lab_pin.sym} 1920 -720 0 0 {name=l98 lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -440 0 0 {name=M13 l=20u w=64u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -470 0 0 {name=l99 lab=ns}
 C {devices/lab_pin.sym} 1880 -440 0 0 {name=l100 lab=ns}
-C {devices/lab_pin.sym} 1920 -410 0 0 {name=l101 lab=dn}
+C {devices/lab_pin.sym} 1920 -410 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 1920 -440 0 0 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2060 -440 0 0 {name=M14 l=20u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -470 0 0 {name=l103 lab=fa}
 C {devices/lab_pin.sym} 2040 -440 0 0 {name=l104 lab=ns}
-C {devices/lab_pin.sym} 2080 -410 0 0 {name=l105 lab=da}
+C {devices/lab_pin.sym} 2080 -410 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 2080 -440 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2220 -440 0 0 {name=M15 l=20u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2240 -470 0 0 {name=l107 lab=fb}
 C {devices/lab_pin.sym} 2200 -440 0 0 {name=l108 lab=ns}
-C {devices/lab_pin.sym} 2240 -410 0 0 {name=l109 lab=db}
+C {devices/lab_pin.sym} 2240 -410 0 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 2240 -440 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/rppd.sym} 1920 -280 0 0 {name=R9 w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1920 -310 0 0 {name=l111 lab=dn}
-C {devices/lab_pin.sym} 1920 -250 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 2080 -280 0 0 {name=R7 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2080 -310 0 0 {name=l113 lab=da}
-C {devices/lab_pin.sym} 2080 -250 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/rppd.sym} 2240 -280 0 0 {name=R8 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2240 -310 0 0 {name=l115 lab=db}
-C {devices/lab_pin.sym} 2240 -250 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -440 0 0 {name=M16 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -470 0 0 {name=l117 lab=ns}
-C {devices/lab_pin.sym} 2360 -440 0 0 {name=l118 lab=en_b}
-C {devices/lab_pin.sym} 2400 -410 0 0 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 2400 -440 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 2400 -470 0 0 {name=l111 lab=ns}
+C {devices/lab_pin.sym} 2360 -440 0 0 {name=l112 lab=en_b}
+C {devices/lab_pin.sym} 2400 -410 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 2400 -440 0 0 {name=l114 lab=vss}
 T {fold sinks, each equal to its side's tail: M12 copies 3 uA into M13.
 Each side sinks at least the current its tail sends into it, so both
 cascodes conduct at start-up and neither can be cut off with the gate floating} 1880 -860 0 0 0.2 0.2 {}
 T {640 um2 at W/L 1.6. At 22u/29u their lower gm/I cut the offset,
-but the higher saturation voltage slowed the start-up at slow} 2040 -380 0 0 0.2 0.2 {}
-T {R7, R8: 40 kohm (R9 20 kohm under the diode), 60 mV that cuts the sinks'
-share of the offset by a third; the sinks keep 0.2 V across them at fast and 85 C} 1880 -200 0 0 0.2 0.2 {}
+but the higher saturation voltage slowed the start-up at slow} 2040 -360 0 0 0.2 0.2 {}
 T {off while en is low} 2360 -360 0 0 0.2 0.2 {}
 T {the first stage's tail is left to float while en is low: held at ground with the
 pair's body on it, its release kicked na and nb at enable and stopped the simulator
