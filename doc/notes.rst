@@ -46,10 +46,9 @@ Two-stage amplifier lost the loop after release
    The first bandgap amplifier was a two-stage design with a diode-connected PMOS on
    the mirror gate. The start-up's overshoot switched its output stage off, and at
    release the diode pulled the gate back to VIN, so the loop collapsed and the
-   start-up fired again and again. The amplifier is now a single folded-cascode stage
-   whose output, the only high-impedance node, holds wherever the injection leaves it.
-   The specification names a two-stage amplifier, so this stays open in
-   signoff/pending.
+   start-up fired again and again. The amplifier then became a single folded-cascode
+   stage whose output, the only high-impedance node, holds wherever the injection
+   leaves it, until the two-stage design below kept that property.
 
 vcasp came up late
    Made from the bandgap current alone, vcasp stayed near VIN at enable, and the
@@ -170,8 +169,31 @@ Second and third two-stage attempts
    again (VREF 0.27 to 0.85 V at tt). Injecting into the first stage's output with RC
    compensation oscillated between 0.25 and 2.0 V at fast, because a dominant pole
    there needs several pF against the diode pole near 0.4 MHz, and slewing it takes
-   microseconds. With the first attempt above, these are the three recorded attempts,
-   and the single folded-cascode stage stays, listed in signoff/pending.
+   microseconds. With the first attempt above, these are the three recorded attempts.
+   The amplifier built afterwards keeps the gate as its one dominant node ("Two-stage
+   amplifier with a low-gain first stage" below).
+
+Two-stage amplifier with a low-gain first stage
+   The amplifier that now forces the branch nodes has a wideband PMOS pair at na and
+   nb (750 um2 each, about 1.5 uA a side, body on its own tail) with rppd loads of
+   208 kohm, a gain of 5 to 8, ahead of the folded cascode, whose output is still the
+   mirror gate with C1 to VIN. The second stage's pair (M20, M21) has its own tail on
+   each side and 1400 squares of rppd between its sources, which cut its gm by about
+   the first stage's gain, set at ff and -20 C where the loop is fastest. C1 is
+   unchanged, so the start-up slews the same gate as before. Several failures were
+   met on the way, each recorded beside its device in the schematic: a common tail for
+   the second stage starved through the source resistors in the reference's
+   high-current state, so each side has its own; in that state both first-stage
+   outputs rose until both cascodes conducted and the op of bg_loop at fast came to
+   rest at VREF 2.94 V, so two diodes in series clamp each first-stage output near
+   1.2 V; cascodes of 3u/30u left the fold node at 0.15 V at slow and 85 C, with the
+   sinks in triode and the loop at 105 kHz, so they are 75 um2 at W/L 1/3; wider fold
+   sinks cut the offset but slowed the start-up at slow. The hot start-ups were run
+   again instead of giving the first stage a PTAT share of its bias. The amplifier's
+   offset sigma is 0.369 mV over 30 samples at tt (bg_mismatch, merged tree before
+   commit), against the stretch row's 0.3 mV and 0.262 mV for the single stage: the
+   first stage divides the second stage's share, but its own pair and loads add theirs.
+   It stays listed in signoff/pending. VOUT's sigma on the same draw is 8.40 mV.
 
 Extracted dummy units stopped the solver
    Magic's extraction of the drawn core carries no selft=0, which the schematic sets on
@@ -593,28 +615,30 @@ M2 unbalances the two npn currents and moves VREF by 1.58 times its own size. Th
 npn pair is fixed by N = 36 unless the core is redrawn.
 
 Draws with the two-stage bandgap amplifier
-   Any change to the reference redraws every device, so the same two draws and the
-   bg_mismatch run are repeated once the two-stage bandgap amplifier is in, with the
-   same commands, and entered here.
+   The two-stage amplifier added devices to the reference, so both draws were made
+   again with the same commands on the merged tree before commit b182461 (seeds 1 to
+   30 with ``signoff sim`` of dc at tt on the amplifier's own branch, which holds the
+   same netlist, and ``--seed 2`` on main). The dc bench prints VOUT alone, and no
+   copy saving VREF was run this time, so the VREF columns stay empty.
 
    .. list-table::
       :header-rows: 1
 
       * - draw
-        - commit
         - VOUT mean (V)
         - VOUT sigma (mV)
-        - 2 VREF sigma (mV)
-        - VOUT - 2 VREF sigma (mV)
       * - seeds 1 to 30
-        - not run
-        -
-        -
-        -
-        -
+        - 1.2021
+        - 8.40
       * - seeds 20001 to 20030
-        - not run
+        - 1.2030
+        - 8.24
+      * - both, pooled
         -
-        -
-        -
-        -
+        - 8.32
+
+   The locked row holds with more margin on its own draw (8.40 against 9.34 mV), but
+   the second draw rose from 5.54 to 8.24 mV and the pooled figure from 7.68 to
+   8.32 mV, above the plan's target of 7 mV. The amplifier's offset term explains it:
+   0.369 mV against 0.262 mV (bg_mismatch at tt, 30 samples) at 5.95 mV of VREF per
+   mV is 4.4 mV at VOUT against 3.1 mV. The target stays open in signoff/pending.

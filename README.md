@@ -47,75 +47,75 @@ the design review in `doc/design_review.rst`.
 ## Results
 
 From `build/signoff/rotlyn/spec/table.md` and `build/signoff/rotlyn_crossed/spec/table.md`
-of the CI run of commit 4587e08 (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-25, 1436 s), printed with `python3 scripts/results_table.py build/signoff`, which
-adds the View column. The CI run of commit 7d9b5dd (1425 s) printed the same tables, row for
-row, with the same script. All three configurations ended in SIGNOFF PASS: `signoff/rotlyn.toml`
-with 51 of 51 rows and its three planted faults caught, `signoff/rotlyn_crossed.toml`, and
+of the CI run of commit b182461 (`bash .ci/run` on a clean clone with an empty HOME,
+2026-12-26, 2542 s), printed with `python3 scripts/results_table.py build/signoff`, which
+adds the View column. All three configurations ended in SIGNOFF PASS: `signoff/rotlyn.toml`
+with 53 of 53 rows and its three planted faults caught, `signoff/rotlyn_crossed.toml`, and
 `signoff/bandgap_core.toml` with DRC, LVS and its layout fault. The bandgap core is
-simulated from its extraction in every run of the whole regulator and of the reference
-(each run's `cells.spice` opens with "bandgap_core, extracted by the project"), and every
-other block from its schematic, which is why signoff writes "met on the schematic"; the
-View column says which rows those are. The model row compares the Verilog-A model, fitted
-at the same corner from the bench's own block runs, with the transistors on the load step.
-The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is generated from the same run by
-`make datasheet` and carries the main curves.
+simulated from its extraction in every run of the whole regulator and of the reference,
+and every other block from its schematic, which is why signoff writes "met on the
+schematic"; the View column says which rows those are. The model row compares the
+Verilog-A model, fitted at the same corner from the bench's own block runs, with the
+transistors on the load step. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is
+generated from the same run by `make datasheet` and carries the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| VOUT at the typical corner | at least 1.17, at most 1.23 | 1.202 | V | tt | 1.202 | 1.202 | met on the schematic | core extracted, rest schematic |
-| VOUT, 1.2 V +-2.5% untrimmed, VIN 2.0 to 3.3 V, 0.1 to 10 mA, no mismatch | at least 1.17, at most 1.23 | 1.2067 | V | slow iload=100u vdd=3.3 | 1.1964 | 1.2067 | met on the schematic | core extracted, rest schematic |
-| VOUT sigma from mismatch (3 sigma at most 30 mV), typical corner | at most 0.01 | 0.0093442 | V | tt, sigma of 30 samples | 0.0093442 | 0.0093442 | met on the schematic | core extracted, rest schematic |
-| VOUT mean +-3 sigma within 1.2 V +-5% total, typical corner | at least 1.14, at most 1.26 | 1.2291 | V | tt, 3sigma of 30 samples | 1.173 | 1.2291 | met on the schematic | core extracted, rest schematic |
-| regulation loop phase margin, 0 to 10 mA | at least 45 | 68.451 | deg | fast iload=0 | 68.451 | 81.885 | met on the schematic | core extracted, rest schematic |
-| bandgap amplifier loop phase margin | at least 45 | 60.837 | deg | slow | 60.837 | 69.728 | met on the schematic | core extracted, rest schematic |
-| bandgap enable to VREF within 1% of its final value | at most 6 | 4.263 | us | fast | 3.362 | 4.263 | met on the schematic | core extracted, rest schematic |
+| VOUT at the typical corner | at least 1.17, at most 1.23 | 1.2021 | V | tt | 1.2021 | 1.2021 | met on the schematic | core extracted, rest schematic |
+| VOUT, 1.2 V +-2.5% untrimmed, VIN 2.0 to 3.3 V, 0.1 to 10 mA, no mismatch | at least 1.17, at most 1.23 | 1.2069 | V | slow iload=100u vdd=3.3 | 1.1966 | 1.2069 | met on the schematic | core extracted, rest schematic |
+| VOUT sigma from mismatch (3 sigma at most 30 mV), typical corner | at most 0.01 | 0.0083951 | V | tt, sigma of 30 samples | 0.0083951 | 0.0083951 | met on the schematic | core extracted, rest schematic |
+| VOUT mean +-3 sigma within 1.2 V +-5% total, typical corner | at least 1.14, at most 1.26 | 1.2273 | V | tt, 3sigma of 30 samples | 1.1769 | 1.2273 | met on the schematic | core extracted, rest schematic |
+| regulation loop phase margin, 0 to 10 mA | at least 45 | 68.449 | deg | fast iload=0 | 68.449 | 81.885 | met on the schematic | core extracted, rest schematic |
+| bandgap amplifier loop phase margin | at least 45 | 57.746 | deg | slow | 57.746 | 68.771 | met on the schematic | core extracted, rest schematic |
+| bandgap enable to VREF within 1% of its final value | at most 6 | 4.256 | us | slow | 3.208 | 4.256 | met on the schematic | core extracted, rest schematic |
 | VOUT undershoot, load step 1 to 10 mA with 1 us edges | at most 200 | 34.388 | mV | fast | 28.881 | 34.388 | met on the schematic | core extracted, rest schematic |
-| enable to VOUT within 2% of final with power-good high | at most 25 | 19.996 | us | slow iload=0 | 18.995 | 19.996 | met on the schematic | core extracted, rest schematic |
-| VOUT peak during wake-up | at most 1.3 | 1.2066 | V | slow iload=0 | 1.1969 | 1.2066 | met on the schematic | core extracted, rest schematic |
-| ground current at no load | at most 110 | 78.494 | uA | tt | 78.494 | 78.494 | met on the schematic | core extracted, rest schematic |
-| VIN current in full power-down | at most 1 | 0.085661 | uA | fast | 0.085661 | 0.085661 | met on the schematic | core extracted, rest schematic |
+| enable to VOUT within 2% of final with power-good high | at most 25 | 19.996 | us | slow iload=0 | 18.996 | 19.996 | met on the schematic | core extracted, rest schematic |
+| VOUT peak during wake-up | at most 1.3 | 1.2067 | V | slow iload=0 | 1.1971 | 1.2067 | met on the schematic | core extracted, rest schematic |
+| ground current at no load | at most 110 | 81.405 | uA | tt | 81.405 | 81.405 | met on the schematic | core extracted, rest schematic |
+| VIN current in full power-down | at most 1 | 0.085863 | uA | fast | 0.085863 | 0.085863 | met on the schematic | core extracted, rest schematic |
 | Verilog-A model undershoot against the transistors, same corner | at most 15 | 5.88 | % | slow | 0.75 | 5.88 | met on the schematic | model against transistors (core extracted) |
 | self-checking d_cosim bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL around the model |
 | Icarus reset test, unknown or wrong outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | setup slack at the slow and fast corners | at least 0 | 98.785 | ns | tt | 98.785 | 98.785 | met | routed sequencer |
 | hold slack at the slow and fast corners | at least 0 | 0.1263 | ns | tt | 0.1263 | 0.1263 | met | routed sequencer |
 | detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| PSRR at 10 kHz, 10 mA | at least 45 | 79.732 | dB | tt iload=10m | 79.732 | 79.732 | met on the schematic (stretch) | core extracted, rest schematic |
-| VREF temperature coefficient, -20 to 85 C, box method | at most 40 | 6.8766 | ppm/C | tt | 6.8766 | 6.8766 | met on the schematic (stretch) | core extracted, rest schematic |
-| bandgap start-up over 30 mismatch seeds, every sample | at most 6 | 4.35 | us | fast sample 12 | 3.381 | 4.35 | met on the schematic | core extracted, rest schematic |
-| bandgap start-up with the soft-start switch closing at release | at most 6 | 5.496 | us | slow pass=1 | 2.996 | 5.496 | met on the schematic | core extracted, rest schematic |
-| bandgap enable to VREF within 1% of its final value, slow MOS at 85 C | at most 6 | 5.442 | us | slow temp=85 | 5.442 | 5.442 | met on the schematic | core extracted, rest schematic |
-| bandgap enable to VREF within 1% of its final value, fast MOS at VIN 2.0 V | at most 6 | 3.44 | us | fast vdd=2.0 | 3.44 | 3.44 | met on the schematic | core extracted, rest schematic |
-| VREF at the end of the bandgap start-up run | at least 0.57, at most 0.63 | 0.60329 | V | slow | 0.59801 | 0.60329 | met on the schematic | core extracted, rest schematic |
-| VREF peak during the bandgap start-up | at most 0.75 | 0.6433 | V | tt | 0.6342 | 0.6433 | met on the schematic | core extracted, rest schematic |
-| VREF peak during the bandgap start-up, fast MOS at -20 C | at most 0.75 | 0.6547 | V | fast temp=-20 | 0.6547 | 0.6547 | met on the schematic | core extracted, rest schematic |
-| VREF within 1% of 0.60 V after release from the zero-current (0) and the high-current (1) state | at least 0.594, at most 0.606 | 0.603 | V | slow state=1 | 0.59784 | 0.603 | met on the schematic | core extracted, rest schematic |
-| VREF within 1% of 0.60 V after release from either state, fast MOS at -20 C | at least 0.594, at most 0.606 | 0.59855 | V | fast state=0 temp=-20 | 0.59855 | 0.59855 | met on the schematic | core extracted, rest schematic |
-| VOUT lowest during VIN steps 2.0 to 3.3 V and back, 1 us edges | at least 1.08 | 1.1691 | V | fast iload=100u | 1.1691 | 1.1835 | met on the schematic | core extracted, rest schematic |
-| VOUT highest during VIN steps 2.0 to 3.3 V and back, 1 us edges | at most 1.32 | 1.2327 | V | slow iload=100u | 1.2235 | 1.2327 | met on the schematic | core extracted, rest schematic |
+| PSRR at 10 kHz, 10 mA | at least 45 | 56.738 | dB | tt iload=10m | 56.738 | 56.738 | met on the schematic (stretch) | core extracted, rest schematic |
+| VREF temperature coefficient, -20 to 85 C, box method | at most 40 | 6.9896 | ppm/C | tt | 6.9896 | 6.9896 | met on the schematic (stretch) | core extracted, rest schematic |
+| bandgap start-up over 30 mismatch seeds, every sample | at most 6 | 4.303 | us | slow sample 12 | 3.156 | 4.303 | met on the schematic | core extracted, rest schematic |
+| bandgap start-up with the soft-start switch closing at release | at most 6 | 5.61 | us | slow pass=1 | 4.484 | 5.61 | met on the schematic | core extracted, rest schematic |
+| bandgap enable to VREF within 1% of its final value, slow MOS at 85 C | at most 6 | 3.943 | us | slow temp=85 | 3.943 | 3.943 | met on the schematic | core extracted, rest schematic |
+| bandgap enable to VREF within 1% of its final value, fast MOS at VIN 2.0 V | at most 6 | 3.632 | us | fast vdd=2.0 | 3.632 | 3.632 | met on the schematic | core extracted, rest schematic |
+| VREF at the end of the bandgap start-up run | at least 0.57, at most 0.63 | 0.60335 | V | slow | 0.59809 | 0.60335 | met on the schematic | core extracted, rest schematic |
+| VREF peak during the bandgap start-up | at most 0.75 | 0.663 | V | fast | 0.6517 | 0.663 | met on the schematic | core extracted, rest schematic |
+| VREF peak during the bandgap start-up, fast MOS at -20 C | at most 0.75 | 0.6405 | V | fast temp=-20 | 0.6405 | 0.6405 | met on the schematic | core extracted, rest schematic |
+| VREF within 1% of 0.60 V after release from the zero-current (0) and the high-current (1) state | at least 0.594, at most 0.606 | 0.60306 | V | slow state=0 | 0.59793 | 0.60306 | met on the schematic | core extracted, rest schematic |
+| VREF within 1% of 0.60 V after release from either state, fast MOS at -20 C | at least 0.594, at most 0.606 | 0.59863 | V | fast state=0 temp=-20 | 0.59863 | 0.59863 | met on the schematic | core extracted, rest schematic |
+| VOUT lowest during VIN steps 2.0 to 3.3 V and back, 1 us edges | at least 1.08 | 1.1665 | V | fast iload=10m | 1.1665 | 1.1804 | met on the schematic | core extracted, rest schematic |
+| VOUT highest during VIN steps 2.0 to 3.3 V and back, 1 us edges | at most 1.32 | 1.2329 | V | slow iload=100u | 1.224 | 1.2329 | met on the schematic | core extracted, rest schematic |
 | comparator low time during VIN steps 2.0 to 3.3 V and back | at most 3 | 0 | us | tt iload=100u | 0 | 0 | met on the schematic | core extracted, rest schematic |
-| VOUT lowest during the VIN steps over 30 mismatch seeds, every sample | at least 1.08 | 1.1649 | V | slow iload=10m sample 22 | 1.1649 | 1.1964 | met on the schematic | core extracted, rest schematic |
-| VOUT highest during the VIN steps over 30 mismatch seeds, every sample | at most 1.32 | 1.2449 | V | slow iload=10m sample 28 | 1.2102 | 1.2449 | met on the schematic | core extracted, rest schematic |
+| VOUT lowest during the VIN steps over 30 mismatch seeds, every sample | at least 1.08 | 1.1631 | V | slow iload=10m sample 6 | 1.1631 | 1.1929 | met on the schematic | core extracted, rest schematic |
+| VOUT highest during the VIN steps over 30 mismatch seeds, every sample | at most 1.32 | 1.2451 | V | slow iload=10m sample 17 | 1.2167 | 1.2451 | met on the schematic | core extracted, rest schematic |
 | comparator low time during the VIN steps over 30 mismatch seeds, every sample | at most 3 | 0 | us | slow iload=10m sample 1 | 0 | 0 | met on the schematic | core extracted, rest schematic |
-| level-shifter outputs while VIN ramps with VDD_AO absent | at most 0.2 | 0.036115 | V | slow ramp=10u | 0.0087922 | 0.036115 | met on the schematic | core extracted, rest schematic |
-| VOUT while VIN ramps with VDD_AO absent | at most 0.1 | 0.0036954 | V | fast ramp=10u | 9.8809e-05 | 0.0036954 | met on the schematic | core extracted, rest schematic |
-| VIN current after the ramp with VDD_AO absent | at most 1 | 0.03361 | uA | fast ramp=10u | 0.0013966 | 0.03361 | met on the schematic | core extracted, rest schematic |
-| VOUT peak when VIN arrives last with every enable high | at most 1.3 | 1.2066 | V | slow | 1.197 | 1.2066 | met on the schematic | core extracted, rest schematic |
-| VOUT after VIN arrives last with every enable high | at least 1.17, at most 1.23 | 1.2066 | V | slow | 1.197 | 1.2066 | met on the schematic | core extracted, rest schematic |
+| level-shifter outputs while VIN ramps with VDD_AO absent | at most 0.2 | 0.036023 | V | slow ramp=10u | 0.0088427 | 0.036023 | met on the schematic | core extracted, rest schematic |
+| VOUT while VIN ramps with VDD_AO absent | at most 0.1 | 0.0036953 | V | fast ramp=10u | 9.8812e-05 | 0.0036953 | met on the schematic | core extracted, rest schematic |
+| VIN current after the ramp with VDD_AO absent | at most 1 | 0.03874 | uA | fast ramp=10u | 0.0014286 | 0.03874 | met on the schematic | core extracted, rest schematic |
+| VOUT peak when VIN arrives last with every enable high | at most 1.3 | 1.2067 | V | slow | 1.1971 | 1.2067 | met on the schematic | core extracted, rest schematic |
+| VOUT after VIN arrives last with every enable high | at least 1.17, at most 1.23 | 1.2067 | V | slow | 1.1971 | 1.2067 | met on the schematic | core extracted, rest schematic |
+| second enable, 3 us after EN fell: EN to VOUT within 2% of final with power-good high | at most 25 | 19.996 | us | slow iload=0 | 18.996 | 19.996 | met on the schematic | core extracted, rest schematic |
+| VOUT peak during the second wake-up | at most 1.3 | 1.2067 | V | slow iload=0 | 1.1971 | 1.2067 | met on the schematic | core extracted, rest schematic |
 | level shifter flips high at the corner's VDD_AO | at most 100 | 33.838 | ns | slow vdd=2.0 | 14.411 | 33.838 | met on the schematic | schematic |
 | level shifter flips low at the corner's VDD_AO | at most 100 | 3.553 | ns | slow vdd=3.3 | 0.644 | 3.553 | met on the schematic | schematic |
 | comparator low time during the 1 to 10 mA step | at most 3 | 0 | us | tt | 0 | 0 | met on the schematic | core extracted, rest schematic |
-| regulation loop gain margin, 0 to 10 mA | at least 6 | 8.379 | dB | slow iload=0 | 8.379 | 31.858 | met on the schematic | core extracted, rest schematic |
-| regulation loop phase margin, fast MOS at -20 C | at least 45 | 69.484 | deg | fast iload=0 temp=-20 | 69.484 | 80.169 | met on the schematic | core extracted, rest schematic |
-| regulation loop gain margin, fast MOS at -20 C | at least 6 | 8.614 | dB | fast iload=0 temp=-20 | 8.614 | 29.74 | met on the schematic | core extracted, rest schematic |
-| bandgap loop gain margin | at least 6 | 11.902 | dB | slow | 11.902 | 17.432 | met on the schematic | core extracted, rest schematic |
-| bandgap amplifier loop phase margin, fast MOS at -20 C | at least 45 | 55.538 | deg | fast temp=-20 | 55.538 | 55.538 | met on the schematic | core extracted, rest schematic |
-| bandgap loop gain margin, fast MOS at -20 C | at least 6 | 11.326 | dB | fast temp=-20 | 11.326 | 11.326 | met on the schematic | core extracted, rest schematic |
-| source-drain voltage of the bandgap amplifier's tail, at least its saturation voltage | at least 0.25 | 0.56026 | V | slow | 0.56026 | 2.2436 | met on the schematic | core extracted, rest schematic |
-| source-drain voltage of the bandgap mirror, at least its saturation voltage | at least 0.3 | 0.78144 | V | slow | 0.78144 | 1.024 | met on the schematic | core extracted, rest schematic |
-| sigma of VREF of the bandgap alone | at most 0.005 | 0.0029789 | V | tt, sigma of 30 samples | 0.0029789 | 0.0029789 | met on the schematic (stretch) | core extracted, rest schematic |
-| sigma of the bandgap amplifier's offset at the branch nodes | at most 0.3 | 0.26232 | mV | tt, sigma of 30 samples | 0.26232 | 0.26232 | met on the schematic (stretch) | core extracted, rest schematic |
+| regulation loop gain margin, 0 to 10 mA | at least 6 | 8.379 | dB | slow iload=0 | 8.379 | 31.857 | met on the schematic | core extracted, rest schematic |
+| regulation loop phase margin, fast MOS at -20 C | at least 45 | 69.482 | deg | fast iload=0 temp=-20 | 69.482 | 80.167 | met on the schematic | core extracted, rest schematic |
+| regulation loop gain margin, fast MOS at -20 C | at least 6 | 8.614 | dB | fast iload=0 temp=-20 | 8.614 | 29.738 | met on the schematic | core extracted, rest schematic |
+| bandgap loop gain margin | at least 6 | 11.34 | dB | slow | 11.34 | 15.259 | met on the schematic | core extracted, rest schematic |
+| bandgap amplifier loop phase margin, fast MOS at -20 C | at least 45 | 56.42 | deg | fast temp=-20 | 56.42 | 56.42 | met on the schematic | core extracted, rest schematic |
+| bandgap loop gain margin, fast MOS at -20 C | at least 6 | 10.929 | dB | fast temp=-20 | 10.929 | 10.929 | met on the schematic | core extracted, rest schematic |
+| source-drain voltage of the bandgap amplifier's tail, at least its saturation voltage | at least 0.25 | 0.5655 | V | slow | 0.5655 | 2.2071 | met on the schematic | core extracted, rest schematic |
+| source-drain voltage of the bandgap mirror, at least its saturation voltage | at least 0.3 | 0.78148 | V | slow | 0.78148 | 1.0241 | met on the schematic | core extracted, rest schematic |
+| sigma of VREF of the bandgap alone | at most 0.005 | 0.0031031 | V | tt, sigma of 30 samples | 0.0031031 | 0.0031031 | met on the schematic (stretch) | core extracted, rest schematic |
+| sigma of the bandgap amplifier's offset at the branch nodes | at most 0.3 | 0.3687 | mV | tt, sigma of 30 samples | 0.3687 | 0.3687 | missed on the schematic (stretch) | core extracted, rest schematic |
 | sigma of the bandgap mirror's ratio error | at most 0.3 | 0.17891 | % | tt, sigma of 30 samples | 0.17891 | 0.17891 | met on the schematic (stretch) | core extracted, rest schematic |
 | sequencer RTL cases in Icarus, among them EN falling while CLK is stopped | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | LU.b and wide-line spacing breaks in the drawn bandgap core, by the project's own rule script | at most 0 | 0 |  | tt | 0 | 0 | met | drawn core |
@@ -124,14 +124,15 @@ Kept cases of the PVT crossings (`doc/crossings.rst`), from `signoff/rotlyn_cros
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| regulation loop phase margin, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at least 45 | 70.138 | deg | ss_bcs_m20c_3v3 iload=0 | 70.138 | 80.384 | met on the schematic | core extracted, rest schematic |
-| regulation loop gain margin, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at least 6 | 8.589 | dB | ss_bcs_m20c_3v3 iload=0 | 8.589 | 30.029 | met on the schematic | core extracted, rest schematic |
-| bandgap enable to VREF within 1% of its final value, ff MOS with wcs passives and bipolars, 85 C, VIN 2.0 V | at most 6 | 3.781 | us | ff_wcs_85c_2v0 | 3.781 | 3.781 | met on the schematic | core extracted, rest schematic |
-| VREF peak during the bandgap start-up, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at most 0.75 | 0.649 | V | ss_bcs_m20c_3v3 | 0.649 | 0.649 | met on the schematic | core extracted, rest schematic |
+| regulation loop phase margin, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at least 45 | 70.137 | deg | ss_bcs_m20c_3v3 iload=0 | 70.137 | 80.383 | met on the schematic | core extracted, rest schematic |
+| regulation loop gain margin, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at least 6 | 8.589 | dB | ss_bcs_m20c_3v3 iload=0 | 8.589 | 30.028 | met on the schematic | core extracted, rest schematic |
+| bandgap enable to VREF within 1% of its final value, ff MOS with wcs passives and bipolars, 85 C, VIN 2.0 V | at most 6 | 4.292 | us | ff_wcs_85c_2v0 | 4.292 | 4.292 | met on the schematic | core extracted, rest schematic |
+| VREF peak during the bandgap start-up, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at most 0.75 | 0.6624 | V | ss_bcs_m20c_3v3 | 0.6624 | 0.6624 | met on the schematic | core extracted, rest schematic |
 
-The one item left in `signoff/pending` is the specification's two-stage bandgap
-amplifier, which three recorded attempts did not make work (`doc/notes.rst`); the
-reference keeps a single folded-cascode stage, and every row above is met with it.
+One stretch row is missed: the two-stage bandgap amplifier's offset sigma (0.369 mV
+against 0.3 mV). It and the other open items (the plan's VOUT sigma target, CI's CPU
+time, two crossings of the loop bench, and the parts of the architecture not built yet)
+are listed in `signoff/pending`, which CI prints.
 
 ## Area
 
