@@ -125,3 +125,26 @@ Most of what remains in line_step and dc is the power-up. Its first 20 us take a
 soft-start, where the error control and not the cap sets the step. line_step keeps its
 10 ns cap because wider caps stopped it in the VIN step (design notes, "Timestep too
 small in the line step with a wider cap").
+
+Second enable and two-stage amplifier
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time
+   * - CI run of commit b182461 (``time bash .ci/run`` on a clean clone, empty HOME;
+       adds ``make typical`` before the tests, the second enable in the wake bench, the
+       loop bench's power-up and the two-stage bandgap amplifier, with the cheaper
+       benches above)
+     - 2542 s in all (42.4 min), 193.1 core-minutes of user time; spec of rotlyn 2133 s,
+       its three faults 128 s
+
+The machine was not idle during that run: a ``make crossings`` call with three runs at
+once and up to five other ngspice runs shared its eight cores for most of it, so the
+wall time is over the 30-minute aim by more than the benches explain. The user time is
+the figure to hold against the 150 core-minutes that a 2-core machine allows, and at
+193 core-minutes it misses, although the wake bench's six runs fell from 1485 to 762
+core-seconds and bg_start, line_step and dc from about 11,000 to about 6,700. It is
+listed in signoff/pending.
