@@ -146,5 +146,6 @@ once and up to five other ngspice runs shared its eight cores for most of it, so
 wall time is over the 30-minute aim by more than the benches explain. The user time is
 the figure to hold against the 150 core-minutes that a 2-core machine allows, and at
 193 core-minutes it misses, although the wake bench's six runs fell from 1485 to 762
-core-seconds and bg_start, line_step and dc from about 11,000 to about 6,700. It is
-listed in signoff/pending.
+core-seconds and the runs of bg_start, line_step and dc from about 6,500 to about 4,300
+(per-run times of the table above, times the runs in CI). It is listed in
+signoff/pending.
