@@ -852,3 +852,173 @@ Both are met in the run above. The first is kept as phase_margin_cold and
 loop_gain_margin_cold at fast with temp -20 in signoff/rotlyn.toml, and the second as
 the two rows of signoff/rotlyn_crossed.toml, which CI runs at ss MOS with bcs
 passives and bipolars, -20 C and 3.3 V.
+
+Record on commit b182461
+------------------------
+
+``python3 scripts/crossings.py -j 3`` (the command of ``make crossings``) on commit
+b182461, with the two-stage bandgap amplifier, the second-enable repair and the loop
+bench's settled power-up, started on 2026-12-26 at 05:01 UTC and ended at 05:42 UTC
+while CI and other simulations shared the machine; the runs and logs are in
+``build/signoff/cross``. 49 of the 50 runs ran to their end, and no row printed by them
+was missed. The one failure is the loop run at ff_85c_2v0 with 10 mA: its cold case
+(-20 C, VIN 2.0 V) found no running operating point with either first guess, while the
+same run at 85 C gave 80.41 deg. It is listed in signoff/pending. The first figure each
+run printed is given below; the logs hold the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - run
+     - result
+   * - ss_85c_2v0
+     - level_shifter
+     - ran; t_in_rise=1.0014e-06, t_out_rise=1.0409e-06, t_in_fall=3.0014e-06, t_out_fall=3.0039e-06, out_high=2, out_low=2.0205e-09, rise_ns=39.48, fall_ns=2.503
+   * - ss_85c_2v0
+     - loop_iload_0
+     - ran; pm_deg=70.673, gm_db=9.272
+   * - ss_85c_2v0
+     - loop_iload_10m
+     - ran; pm_deg=80.598, gm_db=31.23
+   * - ss_85c_2v0
+     - dc_iload_100u
+     - ran; v_early=1.2014, v_late=1.2014, vout_v=1.2014
+   * - ss_85c_2v0
+     - dc_iload_10m
+     - ran; v_early=1.2013, v_late=1.2013, vout_v=1.2013
+   * - ss_85c_2v0
+     - bg_start_pass_0
+     - ran; vref_final_v=0.60046, vref_peak_v=0.6139, settle_us=3.704
+   * - ss_85c_2v0
+     - step
+     - ran; v_before=1.2014, v_low=1.1638, cmp_before=1.08, cmp_low=1.08, ao_level=1.08, undershoot_mv=37.624, pg_low_us=0
+   * - ss_85c_2v0
+     - wake_iload_0
+     - ran; t_wake_us=18.996, vout_peak_v=1.2014, t_rewake_us=18.996, rewake_peak_v=1.2014
+   * - ss_85c_2v0
+     - line_step_iload_10m
+     - ran; vout_min_v=1.1686, vout_max_v=1.2311, cmp_low_us=0
+   * - ss_85c_2v0
+     - bg_loop
+     - ran; tail_vsd_v=0.84878, mirror_vsd_v=0.98573, pm_deg=70.398, gm_db=15.962
+   * - ff_m20c_3v3
+     - level_shifter
+     - ran; t_in_rise=1.001e-06, t_out_rise=1.0128e-06, t_in_fall=3.001e-06, t_out_fall=3.0018e-06, out_high=3.3, out_low=3.5059e-09, rise_ns=11.784, fall_ns=0.84
+   * - ff_m20c_3v3
+     - loop_iload_0
+     - ran; pm_deg=70.818, gm_db=8.548
+   * - ff_m20c_3v3
+     - loop_iload_10m
+     - ran; pm_deg=81.082, gm_db=30.616
+   * - ff_m20c_3v3
+     - dc_iload_100u
+     - ran; v_early=1.2016, v_late=1.2016, vout_v=1.2016
+   * - ff_m20c_3v3
+     - dc_iload_10m
+     - ran; v_early=1.2015, v_late=1.2015, vout_v=1.2015
+   * - ff_m20c_3v3
+     - bg_start_pass_0
+     - ran; vref_final_v=0.60054, vref_peak_v=0.644, settle_us=3.85
+   * - ff_m20c_3v3
+     - step
+     - ran; v_before=1.2015, v_low=1.1754, cmp_before=1.32, cmp_low=1.32, ao_level=1.32, undershoot_mv=26.172, pg_low_us=0
+   * - ff_m20c_3v3
+     - wake_iload_0
+     - ran; t_wake_us=18.996, vout_peak_v=1.2016, t_rewake_us=18.996, rewake_peak_v=1.2016
+   * - ff_m20c_3v3
+     - line_step_iload_10m
+     - ran; vout_min_v=1.1758, vout_max_v=1.2249, cmp_low_us=0
+   * - ff_m20c_3v3
+     - bg_loop
+     - ran; tail_vsd_v=1.9613, mirror_vsd_v=0.79649, pm_deg=54.075, gm_db=10.355
+   * - ff_85c_2v0
+     - level_shifter
+     - ran; t_in_rise=1.0012e-06, t_out_rise=1.0313e-06, t_in_fall=3.0011e-06, t_out_fall=3.0025e-06, out_high=2, out_low=4.2665e-09, rise_ns=30.069, fall_ns=1.439
+   * - ff_85c_2v0
+     - loop_iload_0
+     - ran; pm_deg=69.913, gm_db=9.3
+   * - ff_85c_2v0
+     - loop_iload_10m
+     - FAILED; pm_deg=80.41, gm_db=31.169
+   * - ff_85c_2v0
+     - dc_iload_100u
+     - ran; v_early=1.2014, v_late=1.2015, vout_v=1.2014
+   * - ff_85c_2v0
+     - dc_iload_10m
+     - ran; v_early=1.2014, v_late=1.2014, vout_v=1.2014
+   * - ff_85c_2v0
+     - bg_start_pass_0
+     - ran; vref_final_v=0.60046, vref_peak_v=0.6386, settle_us=3.944
+   * - ff_85c_2v0
+     - step
+     - ran; v_before=1.2014, v_low=1.1646, cmp_before=1.08, cmp_low=1.08, ao_level=1.08, undershoot_mv=36.79, pg_low_us=0
+   * - ff_85c_2v0
+     - wake_iload_0
+     - ran; t_wake_us=18.996, vout_peak_v=1.2015, t_rewake_us=18.996, rewake_peak_v=1.2015
+   * - ff_85c_2v0
+     - line_step_iload_10m
+     - ran; vout_min_v=1.1687, vout_max_v=1.231, cmp_low_us=0
+   * - ff_85c_2v0
+     - bg_loop
+     - ran; tail_vsd_v=0.94891, mirror_vsd_v=0.96315, pm_deg=68.959, gm_db=15.38
+   * - ff_wcs_85c_2v0
+     - level_shifter
+     - ran; t_in_rise=1.0012e-06, t_out_rise=1.034e-06, t_in_fall=3.0011e-06, t_out_fall=3.0026e-06, out_high=2, out_low=3.9551e-09, rise_ns=32.827, fall_ns=1.554
+   * - ff_wcs_85c_2v0
+     - loop_iload_0
+     - ran; pm_deg=71.148, gm_db=9.258
+   * - ff_wcs_85c_2v0
+     - loop_iload_10m
+     - ran; pm_deg=81.239, gm_db=31.621
+   * - ff_wcs_85c_2v0
+     - dc_iload_100u
+     - ran; v_early=1.2091, v_late=1.2091, vout_v=1.2091
+   * - ff_wcs_85c_2v0
+     - dc_iload_10m
+     - ran; v_early=1.209, v_late=1.209, vout_v=1.209
+   * - ff_wcs_85c_2v0
+     - bg_start_pass_0
+     - ran; vref_final_v=0.60431, vref_peak_v=0.6355, settle_us=4.292
+   * - ff_wcs_85c_2v0
+     - step
+     - ran; v_before=1.2091, v_low=1.1703, cmp_before=1.08, cmp_low=1.08, ao_level=1.08, undershoot_mv=38.73, pg_low_us=0
+   * - ff_wcs_85c_2v0
+     - wake_iload_0
+     - ran; t_wake_us=19.996, vout_peak_v=1.2092, t_rewake_us=19.996, rewake_peak_v=1.2092
+   * - ff_wcs_85c_2v0
+     - line_step_iload_10m
+     - ran; vout_min_v=1.1739, vout_max_v=1.2408, cmp_low_us=0
+   * - ff_wcs_85c_2v0
+     - bg_loop
+     - ran; tail_vsd_v=0.95483, mirror_vsd_v=0.92528, pm_deg=67.834, gm_db=14.959
+   * - ss_bcs_m20c_3v3
+     - level_shifter
+     - ran; t_in_rise=1.0013e-06, t_out_rise=1.0153e-06, t_in_fall=3.0013e-06, t_out_fall=3.0026e-06, out_high=3.3, out_low=6.8546e-10, rise_ns=13.992, fall_ns=1.323
+   * - ss_bcs_m20c_3v3
+     - loop_iload_0
+     - ran; pm_deg=70.137, gm_db=8.589
+   * - ss_bcs_m20c_3v3
+     - loop_iload_10m
+     - ran; pm_deg=80.383, gm_db=30.028
+   * - ss_bcs_m20c_3v3
+     - dc_iload_100u
+     - ran; v_early=1.1983, v_late=1.1983, vout_v=1.1983
+   * - ss_bcs_m20c_3v3
+     - dc_iload_10m
+     - ran; v_early=1.1982, v_late=1.1982, vout_v=1.1982
+   * - ss_bcs_m20c_3v3
+     - bg_start_pass_0
+     - ran; vref_final_v=0.59887, vref_peak_v=0.6624, settle_us=3.255
+   * - ss_bcs_m20c_3v3
+     - step
+     - ran; v_before=1.1982, v_low=1.1727, cmp_before=1.32, cmp_low=1.32, ao_level=1.32, undershoot_mv=25.5, pg_low_us=0
+   * - ss_bcs_m20c_3v3
+     - wake_iload_0
+     - ran; t_wake_us=18.996, vout_peak_v=1.1983, t_rewake_us=18.996, rewake_peak_v=1.1983
+   * - ss_bcs_m20c_3v3
+     - line_step_iload_10m
+     - ran; vout_min_v=1.1743, vout_max_v=1.2201, cmp_low_us=0
+   * - ss_bcs_m20c_3v3
+     - bg_loop
+     - ran; tail_vsd_v=1.8586, mirror_vsd_v=0.87083, pm_deg=58.952, gm_db=11.583

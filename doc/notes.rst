@@ -393,9 +393,10 @@ Loop operating point after the det pull-up change
    fast but those at slow with 10 mA (with and without -20 C), where the fixed
    guesses, kept as a second try, found it. Every run gave the figures of commit da9286e to the printed
    digit (69.484 deg and 8.614 dB at fast with -20 C and no load, 81.885 deg at slow
-   with 10 mA). In ``make crossings``, ss and ff with typical passives at VIN 2.0 V and
-   10 mA still find no running point with either guess, although the power-up before
-   the op settles there; both are listed in signoff/pending.
+   with 10 mA). In ``make crossings`` before the two-stage amplifier, ss and ff with typical
+   passives at VIN 2.0 V and 10 mA found no running point with either guess, although
+   the power-up before the op settled there; on commit b182461 only ff at -20 C, VIN
+   2.0 V and 10 mA still misses, and it is listed in signoff/pending.
 
 Amplifier offset after the sinks were widened
    With the sinks at 16u/10u (160 um2) the amplifier's offset sigma was 0.386 mV
