@@ -86,7 +86,7 @@ the bias line carries little more gate than before the second stage's tails were
 T {M17: a floor of 0.1 to 0.6 uA, so the heavy tail node charges
 before the reference current exists. Kept small because its
 current raises the first stage's gain with VIN} 560 -800 0 0 0.2 0.2 {}
-T {first stage, gain 5 to 8: input pair 750 um2 each in weak inversion at about 1.5 uA a side.
+T {first stage, gain 5 to 8: input pair 750 um2 each in weak inversion at 1.5 to 2.1 uA a side.
 At 1500 um2 its gate capacitance behind the core's node resistance was the loop's second
 pole (42 deg at fast and -20 C). Body on the tail: with the body on VIN, a 1 us VIN step
 drew about 2 uA through each gate-to-well capacitance out of na and nb and turned the
@@ -94,10 +94,13 @@ amplifier the wrong way. The inputs keep the old order, and the second stage cro
 T {R4, R5: 800 squares (208 kohm) each, narrow so that their own capacitance
 leaves both output poles above 5 MHz at every corner; 200 um2 puts their
 mismatch near 0.1 mV at the input} 360 -280 0 0 0.2 0.2 {}
-T {M23 to M26: two diodes in series clamp a first-stage output near 1.2 V.
-In the reference's high-current state both outputs rose with 14 uA of bias,
-the second stage's tails starved and both cascodes conducted, and the op of
-bg_loop at fast came to rest at VREF 2.94 V. Off below about 1 V} 680 -230 0 0 0.2 0.2 {}
+T {M23 to M26: two diodes in series limit a first-stage output, so that the
+input device at na stays below its tail and the one at nb turns off.
+Without them both outputs rose in the reference's high-current state with
+14 uA of bias, the second stage's tails starved, both cascodes conducted,
+and the op of bg_loop at fast came to rest at VREF 2.94 V. With them, the
+state held by bg_single_state at fast puts ua at 2.0 V and ub at 0 V.
+Off below about 1 V} 680 -230 0 0 0.2 0.2 {}
 T {R3: 13 core resistor units (22 kohm) in series with the na input, so that
 the gate-to-VIN capacitance of the input pair injects VIN ripple into equal
 impedances on both sides (Q1 side 12 kohm plus R3, Q2 side R5 plus 13 kohm)} 760 -760 0 0 0.2 0.2 {}
