@@ -185,8 +185,9 @@ Two-stage amplifier with a low-gain first stage
    the second stage starved through the source resistors in the reference's
    high-current state, so each side has its own; in that state both first-stage
    outputs rose until both cascodes conducted and the op of bg_loop at fast came to
-   rest at VREF 2.94 V, so two diodes in series clamp each first-stage output near
-   1.2 V; cascodes of 3u/30u left the fold node at 0.15 V at slow and 85 C, with the
+   rest at VREF 2.94 V, so each side has its own tail and two diodes in series on
+   each first-stage output limit how far it can rise (in bg_single_state's held
+   high-current state at fast the outputs still sat at 2.0 to 2.1 V and 0 V); cascodes of 3u/30u left the fold node at 0.15 V at slow and 85 C, with the
    sinks in triode and the loop at 105 kHz, so they are 75 um2 at W/L 1/3; wider fold
    sinks cut the offset but slowed the start-up at slow. The hot start-ups were run
    again instead of giving the first stage a PTAT share of its bias. The amplifier's
@@ -194,6 +195,16 @@ Two-stage amplifier with a low-gain first stage
    commit), against the stretch row's 0.3 mV and 0.262 mV for the single stage: the
    first stage divides the second stage's share, but its own pair and loads add theirs.
    It stays listed in signoff/pending. VOUT's sigma on the same draw is 8.40 mV.
+   Op-only mismatch runs of 200 draws at tt (hand-built decks) put the offset at
+   0.434 mV for this amplifier and 0.339 mV for the single stage, so the single
+   stage's 0.262 mV was a favourable draw: the first stage divides only the second
+   pair's own mismatch, while the fold sinks (0.265 mV), load mirror, tails and loads
+   are referred back through the whole loop. 40 kohm of degeneration on the fold sinks
+   brought the offset to 0.323 mV over seeds 1 to 30 (0.401 mV with ``--seed 2``), but
+   the loop bench then found no running operating point at slow with 1 mA from either
+   guess, so it was taken out again. The amplifier draws about 12.4 uA at tt against
+   the plan's 6 uA, because the second stage runs at the old stage's currents, and the
+   ground current at no load is 81.4 uA against 110.
 
 Extracted dummy units stopped the solver
    Magic's extraction of the drawn core carries no selft=0, which the schematic sets on
