@@ -127,64 +127,59 @@ let proven = abs(vref_op - 0.6) lt 0.03 & abs(vout_op - 1.2) lt 0.06 & run_op gt
 if proven = 0
   echo "note: no running operating point from the settled guesses, trying fixed ones"
   alterparam guess_vout = 1.2
-  alterparam guess_fb = 0.6
-  alterparam guess_fb_ea = 0.6
-  alterparam guess_vref = 0.6
-  alterparam guess_na = 0.66
-  alterparam guess_nb = 0.66
-  alterparam guess_xstartup_det = 0
-  alterparam guess_xstartup_kick = 0
-  alterparam guess_xcore_nq2 = 0.6
-  alterparam guess_xbgamp_fa = 0.3
-  alterparam guess_xbgamp_fb = 0.3
+  foreach node fb fb_ea vref xcore_nq2
+    alterparam guess_$node = 0.6
+  end
+  foreach node na nb xbgamp_nax
+    alterparam guess_$node = 0.66
+  end
+  foreach node xstartup_det xstartup_kick
+    alterparam guess_$node = 0
+  end
+  foreach node xbgamp_fa xbgamp_fb
+    alterparam guess_$node = 0.3
+  end
+  foreach node xea_fold_left xea_fold_right
+    alterparam guess_$node = 0.35
+  end
   alterparam guess_xbgamp_ns = 0.7
   alterparam guess_xbgamp_tail = 1.35
-  alterparam guess_xbgamp_nax = 0.66
-  alterparam guess_xea_fold_left = 0.35
-  alterparam guess_xea_fold_right = 0.35
   alterparam guess_xea_mirror = 0.85
   alterparam guess_xea_ncasc = 1.1
   alterparam guess_xea_tail = 1.3
   alterparam guess_xstartup_n0 = 0.8
   alterparam guess_xstartup_s = 1.2
+
+  * those near VIN, as offsets from it
+  foreach node run xstartup_delay xstartup_detn xstartup_k1 xstartup_pu
+    alterparam guess_$node = $vin_level
+  end
+  foreach node xcore_d1 xcore_d2 xcore_d3
+    let guess = $vin_level - 0.84
+    alterparam guess_$node = $&guess
+  end
+  foreach node ib_ea xea_pbias
+    let guess = $vin_level - 0.95
+    alterparam guess_$node = $&guess
+  end
+  foreach node xea_top_left xea_top_right
+    let guess = $vin_level - 0.25
+    alterparam guess_$node = $&guess
+  end
   let guess = $vin_level - 1.2
   alterparam guess_gate = $&guess
-  let guess = $vin_level - 0
-  alterparam guess_run = $&guess
   let guess = $vin_level - 0.9
   alterparam guess_pgate = $&guess
   let guess = $vin_level - 1.05
   alterparam guess_ib_bga = $&guess
-  let guess = $vin_level - 0.95
-  alterparam guess_ib_ea = $&guess
   let guess = $vin_level - 0.92
   alterparam guess_ib_pg = $&guess
   let guess = $vin_level - 1.67
   alterparam guess_vcasp = $&guess
-  let guess = $vin_level - 0.84
-  alterparam guess_xcore_d1 = $&guess
-  let guess = $vin_level - 0.84
-  alterparam guess_xcore_d2 = $&guess
-  let guess = $vin_level - 0.84
-  alterparam guess_xcore_d3 = $&guess
   let guess = $vin_level - 1.1
   alterparam guess_xbgamp_p7 = $&guess
-  let guess = $vin_level - 0.95
-  alterparam guess_xea_pbias = $&guess
   let guess = $vin_level - 1.12
   alterparam guess_xea_pcasc = $&guess
-  let guess = $vin_level - 0.25
-  alterparam guess_xea_top_left = $&guess
-  let guess = $vin_level - 0.25
-  alterparam guess_xea_top_right = $&guess
-  let guess = $vin_level - 0
-  alterparam guess_xstartup_delay = $&guess
-  let guess = $vin_level - 0
-  alterparam guess_xstartup_detn = $&guess
-  let guess = $vin_level - 0
-  alterparam guess_xstartup_k1 = $&guess
-  let guess = $vin_level - 0
-  alterparam guess_xstartup_pu = $&guess
   reset
   op
   let vref_op = v(xdut.vref)

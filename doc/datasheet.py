@@ -516,8 +516,9 @@ rotlyn is a 1.2 V, 10 mA capless low-dropout regulator hard macro on IHP SG13G2.
 runs from VIN of 2.0 to 3.3 V over -20 to 85 C and needs no external capacitor,
 because its output capacitor (about 200 pF of MIM) is on chip. A current-mode bandgap,
 forced by a two-stage amplifier (a low-gain PMOS pair at the branch nodes ahead of a
-degenerated folded cascode), sets the reference with no trim, and a 1 MHz sequencer in the always-on 1.2 V domain
-brings the regulator up from full power-down in a fixed order and reports power good.
+degenerated folded cascode), sets the reference with no trim, and a 1 MHz sequencer in
+the always-on 1.2 V domain brings the regulator up from full power-down in a fixed
+order and reports power good.
 
 Every figure on this page was generated from the {run_name}, folder
 build/signoff/rotlyn. Each one names its bench and view: schematic, extracted (the
