@@ -47,7 +47,7 @@ save v(xamp.tail) v(xamp.fa) v(xamp.fb) v(xamp.p7) v(xamp.ns) v(xamp.nax)
 save v(xamp.ua) v(xamp.ub) v(xamp.sa) v(xamp.sb) vprobe#branch
 
 * start-up from the enable edge
-tran 10n 15u
+tran 20n 15u
 let n_end = length(time) - 1
 let vin_dc = v(vin)[n_end]
 let vref_end = v(vref)[n_end]

@@ -26,7 +26,7 @@ save v(vref) v(na) v(nb) v(run) v(vin)
 save @n.xcore.xm1_1.nsg13_hv_pmos[ids] @n.xcore.xm1_2.nsg13_hv_pmos[ids]
 save @n.xcore.xm2_1.nsg13_hv_pmos[ids] @n.xcore.xm2_2.nsg13_hv_pmos[ids]
 save @n.xcore.xm3_1.nsg13_hv_pmos[ids] @n.xcore.xm3_2.nsg13_hv_pmos[ids]
-tran 10n 15u
+tran 20n 15u
 let last = length(v(vref)) - 1
 let i_a = abs(@n.xcore.xm1_1.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.xm1_2.nsg13_hv_pmos[ids][last])
 let i_b = abs(@n.xcore.xm2_1.nsg13_hv_pmos[ids][last]) + abs(@n.xcore.xm2_2.nsg13_hv_pmos[ids][last])

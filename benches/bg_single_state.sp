@@ -28,7 +28,7 @@ rload vout 0 {1.2 / iload}
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(xdut.xtop.vref)
-.tran 10n 30u
+.tran 20n 30u
 
 .control
 run

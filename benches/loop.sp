@@ -1,16 +1,16 @@
 loop: regulation loop gain by Tian's method, opened between the divider tap and the error amplifier
 .include spice/rotlyn_analog.spice
-.param iload=0 vac=1 iac=0 up=0
+.param iload=0 vac=1 iac=0 powerup=0 guess_vin={vdd}
 
-* the sources ramp up from zero in the transient that finds the running state, and
-* hold their full values (up = 1) for the operating point after it
-vvin vin_src 0 dc {up*vdd} pwl(0 0 0.2u {vdd})
+* the sources hold their full values for the operating point, and ramp up from zero
+* (powerup = 1) in the transient that finds the running state when the first guess misses
+vvin vin_src 0 dc {(1 - powerup) * vdd} pwl(0 0 0.2u {vdd})
 rvin vin_src vin 0.1
-vao ao_src 0 dc {up*vdd_ao} pwl(0 0 0.2u {vdd_ao})
+vao ao_src 0 dc {(1 - powerup) * vdd_ao} pwl(0 0 0.2u {vdd_ao})
 rao ao_src vdd_ao 1
 
 * enables held on, discharge off, through the kit buffers
-ven en_src 0 dc {up*vdd_ao} pwl(0 0 1u 0 1.02u {vdd_ao})
+ven en_src 0 dc {(1 - powerup) * vdd_ao} pwl(0 0 1u 0 1.02u {vdd_ao})
 ren en_src en_in 1k
 xb1 en_bias en_in vdd_ao 0 sg13g2_buf_1
 xb2 en_amp en_in vdd_ao 0 sg13g2_buf_1
@@ -26,22 +26,25 @@ rload vout 0 {iload > 0 ? 1.2 / iload : 1e12}
 vprobe fb_ea fb dc 0 ac {vac}
 iprobe 0 fb dc 0 ac {iac}
 
-* the operating point is guessed where a power-up at the same corner and load settled,
-* so that the solver starts next to the running state and the checks below prove it.
-* Fixed guesses were tried first: each change of the reference moved which corner and
-* load failed gmin stepping, source stepping and the transient op, at ff, -20 C and
-* 3.3 V (make crossings on commit c2ef676) and at tt with 10 mA after the det pull-up
-* of the start-up lost its enable switch
-.param guess_vout=0 guess_fb=0 guess_fb_ea=0 guess_vref=0 guess_na=0 guess_nb=0
-+ guess_gate=0 guess_run=0 guess_pgate=0 guess_xstartup_det=0 guess_xstartup_kick=0
-+ guess_xstartup_pu=0 guess_xstartup_delay=0 guess_xstartup_detn=0 guess_xstartup_k1=0
-+ guess_xstartup_n0=0 guess_xstartup_s=0 guess_ib_bga=0 guess_ib_ea=0 guess_ib_pg=0
-+ guess_vcasp=0 guess_xcore_nq2=0 guess_xcore_d1=0 guess_xcore_d2=0 guess_xcore_d3=0
-+ guess_xbgamp_fa=0 guess_xbgamp_fb=0 guess_xbgamp_ns=0 guess_xbgamp_tail=0
-+ guess_xbgamp_p7=0 guess_xbgamp_nax=0 guess_xea_fold_left=0 guess_xea_fold_right=0
-+ guess_xea_mirror=0 guess_xea_ncasc=0 guess_xea_tail=0 guess_xea_pbias=0
-+ guess_xea_pcasc=0 guess_xea_top_left=0 guess_xea_top_right=0
-.nodeset v(vout)={guess_vout} v(fb)={guess_fb} v(fb_ea)={guess_fb_ea}
+* first guess for the running state: the settled values of a power-up at slow and 10 mA
+* (VIN 2.0 V, -20 C), those near VIN as offsets from it. The pass gate's guess lies below
+* its settled value at every load, because 7 mV above it stopped gmin and source stepping
+* at slow with 10 mA where 13 mV below did not
+.param guess_vout=1.207 guess_fb=0.603 guess_vref=0.603 guess_na=0.667 guess_nb=0.667
++ guess_gate={guess_vin - 1.2} guess_run={guess_vin} guess_pgate={guess_vin - 1.3}
++ guess_xstartup_det=0 guess_xstartup_kick=0 guess_xstartup_pu={guess_vin - 0.25}
++ guess_xstartup_delay={guess_vin} guess_xstartup_detn={guess_vin}
++ guess_xstartup_k1={guess_vin} guess_xstartup_n0=0.855 guess_xstartup_s=1.202
++ guess_ib_bga={guess_vin - 1.109} guess_ib_ea={guess_vin - 1.019}
++ guess_ib_pg={guess_vin - 0.984} guess_vcasp={guess_vin - 1.68} guess_xcore_nq2=0.621
++ guess_xcore_d1={guess_vin - 0.782} guess_xcore_d2={guess_vin - 0.782}
++ guess_xcore_d3={guess_vin - 0.783} guess_xbgamp_fa=0.426 guess_xbgamp_fb=0.426
++ guess_xbgamp_ns=0.774 guess_xbgamp_tail=1.434 guess_xbgamp_p7={guess_vin - 1.295}
++ guess_xbgamp_nax=0.667 guess_xea_fold_left=0.327 guess_xea_fold_right=0.329
++ guess_xea_mirror=0.907 guess_xea_ncasc=1.144 guess_xea_tail=1.395
++ guess_xea_pbias={guess_vin - 1.015} guess_xea_pcasc={guess_vin - 1.171}
++ guess_xea_top_left={guess_vin - 0.229} guess_xea_top_right={guess_vin - 0.229}
+.nodeset v(vout)={guess_vout} v(fb)={guess_fb}
 + v(xdut.vref)={guess_vref} v(xdut.na)={guess_na} v(xdut.nb)={guess_nb}
 + v(xdut.gate)={guess_gate} v(xdut.run)={guess_run} v(xdut.pgate)={guess_pgate}
 + v(xdut.xstartup.det)={guess_xstartup_det} v(xdut.xstartup.kick)={guess_xstartup_kick}
@@ -76,44 +79,6 @@ save v(xdut.xbgamp.fa) v(xdut.xbgamp.fb) v(xdut.xbgamp.ns) v(xdut.xbgamp.tail)
 save v(xdut.xbgamp.p7) v(xdut.xbgamp.nax) v(xdut.xea.fold_left) v(xdut.xea.fold_right)
 save v(xdut.xea.mirror) v(xdut.xea.ncasc) v(xdut.xea.tail) v(xdut.xea.pbias)
 save v(xdut.xea.pcasc) v(xdut.xea.top_left) v(xdut.xea.top_right) v(vin) vprobe#branch
-tran 100n 24u
-let n_end = length(time) - 1
-let late = time ge (time[n_end] - 3u)
-let vout_drift = vecmax(abs(v(vout) - v(vout)[n_end]) * late)
-let powered = abs(v(xdut.vref)[n_end] - 0.6) lt 0.03 & abs(v(vout)[n_end] - 1.2) lt 0.06 & vout_drift lt 1e-3
-if powered = 0
-  echo "error: the power-up did not settle into a running regulator"
-  quit 1
-end
-foreach node vout fb fb_ea
-  let settled_value = v($node)[n_end]
-  alterparam guess_$node = $&settled_value
-end
-foreach node vref na nb gate run pgate ib_bga ib_ea ib_pg vcasp
-  let settled_value = v(xdut.$node)[n_end]
-  alterparam guess_$node = $&settled_value
-end
-foreach node det kick pu delay detn k1 n0 s
-  let settled_value = v(xdut.xstartup.$node)[n_end]
-  alterparam guess_xstartup_$node = $&settled_value
-end
-foreach node nq2 d1 d2 d3
-  let settled_value = v(xdut.xcore.$node)[n_end]
-  alterparam guess_xcore_$node = $&settled_value
-end
-foreach node fa fb ns tail p7 nax
-  let settled_value = v(xdut.xbgamp.$node)[n_end]
-  alterparam guess_xbgamp_$node = $&settled_value
-end
-foreach node fold_left fold_right mirror ncasc tail pbias pcasc top_left top_right
-  let settled_value = v(xdut.xea.$node)[n_end]
-  alterparam guess_xea_$node = $&settled_value
-end
-alterparam up = 1
-let vin_dc = v(vin)[n_end]
-set vin_level = $&vin_dc
-reset
-
 op
 let vref_op = v(xdut.vref)
 let vout_op = v(vout)
@@ -121,65 +86,48 @@ let run_op = v(xdut.run)
 let proven = 0
 let proven = abs(vref_op - 0.6) lt 0.03 & abs(vout_op - 1.2) lt 0.06 & run_op gt 0.8 * v(vin)
 
-* second try from fixed guesses, those near VIN as offsets from it, read from the running
-* operating points at tt, slow and fast with -20 C; the settled guesses missed at slow
-* with 10 mA, and these alone at tt with 10 mA and at slow with 1 mA
+* second try from where a power-up at the same corner and load settled. Each change of
+* the reference moved which corner and load the fixed guesses missed: ff, -20 C and
+* 3.3 V (make crossings on commit c2ef676), then tt and slow at 10 mA and 1 mA after the
+* det pull-up of the start-up lost its enable switch
 if proven = 0
-  echo "note: no running operating point from the settled guesses, trying fixed ones"
-  alterparam guess_vout = 1.2
-  foreach node fb fb_ea vref xcore_nq2
-    alterparam guess_$node = 0.6
+  echo "note: no running operating point from the first guess, powering up"
+  alterparam powerup = 1
+  reset
+  tran 100n 24u
+  let n_end = length(time) - 1
+  let late = time ge (time[n_end] - 3u)
+  let vout_drift = vecmax(abs(v(vout) - v(vout)[n_end]) * late)
+  let powered = abs(v(xdut.vref)[n_end] - 0.6) lt 0.03 & abs(v(vout)[n_end] - 1.2) lt 0.06 & vout_drift lt 1e-3
+  if powered = 0
+    echo "error: the power-up did not settle into a running regulator"
+    quit 1
   end
-  foreach node na nb xbgamp_nax
-    alterparam guess_$node = 0.66
+  foreach node vout fb
+    let settled_value = v($node)[n_end]
+    alterparam guess_$node = $&settled_value
   end
-  foreach node xstartup_det xstartup_kick
-    alterparam guess_$node = 0
+  foreach node vref na nb gate run pgate ib_bga ib_ea ib_pg vcasp
+    let settled_value = v(xdut.$node)[n_end]
+    alterparam guess_$node = $&settled_value
   end
-  foreach node xbgamp_fa xbgamp_fb
-    alterparam guess_$node = 0.3
+  foreach node det kick pu delay detn k1 n0 s
+    let settled_value = v(xdut.xstartup.$node)[n_end]
+    alterparam guess_xstartup_$node = $&settled_value
   end
-  foreach node xea_fold_left xea_fold_right
-    alterparam guess_$node = 0.35
+  foreach node nq2 d1 d2 d3
+    let settled_value = v(xdut.xcore.$node)[n_end]
+    alterparam guess_xcore_$node = $&settled_value
   end
-  alterparam guess_xbgamp_ns = 0.7
-  alterparam guess_xbgamp_tail = 1.35
-  alterparam guess_xea_mirror = 0.85
-  alterparam guess_xea_ncasc = 1.1
-  alterparam guess_xea_tail = 1.3
-  alterparam guess_xstartup_n0 = 0.8
-  alterparam guess_xstartup_s = 1.2
-
-  * those near VIN, as offsets from it
-  foreach node run xstartup_delay xstartup_detn xstartup_k1 xstartup_pu
-    alterparam guess_$node = $vin_level
+  foreach node fa fb ns tail p7 nax
+    let settled_value = v(xdut.xbgamp.$node)[n_end]
+    alterparam guess_xbgamp_$node = $&settled_value
   end
-  foreach node xcore_d1 xcore_d2 xcore_d3
-    let guess = $vin_level - 0.84
-    alterparam guess_$node = $&guess
+  foreach node fold_left fold_right mirror ncasc tail pbias pcasc top_left top_right
+    let settled_value = v(xdut.xea.$node)[n_end]
+    alterparam guess_xea_$node = $&settled_value
   end
-  foreach node ib_ea xea_pbias
-    let guess = $vin_level - 0.95
-    alterparam guess_$node = $&guess
-  end
-  foreach node xea_top_left xea_top_right
-    let guess = $vin_level - 0.25
-    alterparam guess_$node = $&guess
-  end
-  let guess = $vin_level - 1.2
-  alterparam guess_gate = $&guess
-  let guess = $vin_level - 0.9
-  alterparam guess_pgate = $&guess
-  let guess = $vin_level - 1.05
-  alterparam guess_ib_bga = $&guess
-  let guess = $vin_level - 0.92
-  alterparam guess_ib_pg = $&guess
-  let guess = $vin_level - 1.67
-  alterparam guess_vcasp = $&guess
-  let guess = $vin_level - 1.1
-  alterparam guess_xbgamp_p7 = $&guess
-  let guess = $vin_level - 1.12
-  alterparam guess_xea_pcasc = $&guess
+  alterparam powerup = 0
   reset
   op
   let vref_op = v(xdut.vref)

@@ -345,7 +345,7 @@ def plot_step(run, run_name, path):
                   label=f"{corner}, extracted core")
         axes.plot(model["time"] * 1e6, model["vout"], color=COLOURS[corner], linestyle="--",
                   label=f"{corner}, model")
-    axes.set_xlim(28, 50)
+    axes.set_xlim(19, 36)
     axes.set_ylim(1.15, 1.25)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT (V)")

@@ -306,7 +306,7 @@ xdut vin 0 vdd_ao vout en_bias en_amp en_pass discharge cmp rotlyn_analog
 bload vout 0 i = 1e-3 * v(vout) / 1.2
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(en_bias) v(vout) v(xdut.xtop.vref) v(xdut.xtop.run) v(xdut.xtop.pass_on) v(xdut.xtop.xea.ss_ref) v(xdut.xtop.xstartup.n0)
-.tran 5n 20u
+.tran 20n 20u
 
 .control
 run

@@ -152,8 +152,8 @@ Verilog, OpenVAF, Magic, netgen, Yosys, OpenROAD with the OpenROAD flow scripts 
 `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the whole regulator at the typical corner (DC, load step and wake-up, without the
-mismatch rows). It builds the netlists, the drawn and extracted core and the model
+Run the whole regulator at the typical corner, VIN 2.5 V and 1 mA (DC, load step and
+wake-up). It builds the netlists, the drawn and extracted core and the model
 first, so it runs on a clean clone, and CI runs it there before the tests:
 
     make typical
@@ -170,7 +170,7 @@ configuration in `signoff/`):
 
 | make target | what it does | state |
 |---|---|---|
-| `make typical` | whole LDO in ngspice at tt: DC, load step, wake-up and second enable | built |
+| `make typical` | whole LDO in ngspice at tt, VIN 2.5 V and 1 mA: DC, load step, wake-up and second enable | built |
 | `make corners` | dc, loop, step, wake and bg_start at tt, slow and fast, then dc over 30 mismatch samples | built |
 | `make layout` | Magic Tcl draws the bandgap core, then DRC and LVS through signoff | built |
 | `make extract` | whole-regulator dc with the extracted core at tt, slow and fast | built |
