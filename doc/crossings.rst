@@ -1022,3 +1022,49 @@ run printed is given below; the logs hold the rest.
    * - ss_bcs_m20c_3v3
      - bg_loop
      - ran; tail_vsd_v=1.8586, mirror_vsd_v=0.87083, pm_deg=58.952, gm_db=11.583
+
+Loop repeat on commit 08570fa
+-----------------------------
+
+The loop bench got a first guess ahead of its power-up on commit 08570fa (design notes,
+"Loop operating point from a first guess again"), so its runs at the five crossings
+were made again on 2026-12-26 at about 08:10 UTC with ``signoff sim
+crossings/rotlyn_crossings.toml loop`` at each crossing's own VIN, no load and 10 mA
+(the cold rows' -20 C runs came with them). All 20 runs found the running operating
+point, 17 from the first guess and three from the power-up (ss_85c_2v0 at -20 C with
+10 mA, ff_wcs_85c_2v0 at -20 C with and without load). The case that missed on
+commit b182461 now runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - no load, deg / dB
+     - no load at -20 C
+     - 10 mA
+     - 10 mA at -20 C
+   * - ss_85c_2v0
+     - 70.673 / 9.272
+     - 71.437 / 8.429
+     - 80.598 / 31.23
+     - 81.129 / 29.646
+   * - ff_m20c_3v3
+     - 70.818 / 8.548
+     - the same run
+     - 81.082 / 30.616
+     - the same run
+   * - ff_85c_2v0
+     - 69.913 / 9.3
+     - 70.768 / 8.423
+     - 80.41 / 31.169
+     - 80.947 / 29.511
+   * - ff_wcs_85c_2v0
+     - 71.148 / 9.258
+     - 71.933 / 8.386
+     - 81.239 / 31.621
+     - 81.714 / 30.23
+   * - ss_bcs_m20c_3v3
+     - 70.137 / 8.589
+     - the same run
+     - 80.383 / 30.028
+     - the same run

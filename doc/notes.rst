@@ -409,6 +409,23 @@ Loop operating point after the det pull-up change
    the power-up before the op settled there; on commit b182461 only ff at -20 C, VIN
    2.0 V and 10 mA still misses, and it is listed in signoff/pending.
 
+Loop operating point from a first guess again
+   The power-up that gave the loop bench its guesses cost more than the rest of the
+   run, so the bench now tries a first guess before it: the settled values of a
+   power-up at slow and 10 mA (VIN 2.0 V, -20 C), with the nodes near VIN as offsets
+   from it, and the power-up with its settled values only where that misses. Read from
+   op-only copies of the deck at slow and 10 mA, the pass gate decided it: its settled
+   value (0.783 V) or 7 and 13 mV below found the running point, 17 and 7 mV above stopped
+   gmin and source stepping. Without a guess on the pass gate 13 of the 14 CI cases
+   found it, but tt with no load then missed from the settled values as well. With the
+   pass gate guessed at VIN - 1.3 V, below its settled value at every load, 13 of the
+   14 CI cases find the running point from the first guess and slow with 100 uA from the
+   power-up, every figure equal to the previous run to the printed digit (``signoff
+   sim`` of loop on commit 08570fa). At the five crossings 17 of 20 loop runs found it
+   from the first guess and three from the power-up, ff with typical passives at -20 C,
+   VIN 2.0 V and 10 mA among the 17 (80.95 deg, 29.51 dB): that case, which missed on
+   commit b182461, now runs.
+
 Amplifier offset after the sinks were widened
    With the sinks at 16u/10u (160 um2) the amplifier's offset sigma was 0.386 mV
    against the stretch row's 0.3 mV, and VOUT's sigma 9.60 mV against 10 mV

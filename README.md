@@ -131,8 +131,8 @@ Kept cases of the PVT crossings (`doc/crossings.rst`), from `signoff/rotlyn_cros
 
 One stretch row is missed: the two-stage bandgap amplifier's offset sigma (0.369 mV
 against 0.3 mV). It and the other open items (the plan's VOUT sigma target, CI's CPU
-time, one crossing of the loop bench, and the parts of the architecture not built yet)
-are listed in `signoff/pending`, which CI prints.
+time and the parts of the architecture not built yet) are listed in `signoff/pending`,
+which CI prints.
 
 ## Area
 
