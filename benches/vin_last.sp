@@ -24,13 +24,14 @@ rload vout 0 1.2k
 * klu: with the extracted core's coupling capacitances the default solver is about 2.8x slower
 .options klu method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 .save v(vout)
-.tran 10n 40u
+* VOUT has settled within 0.5 mV by about 13 us at every corner
+.tran 10n 25u
 
 .control
 run
 meas tran peak max v(vout)
-meas tran v_early avg v(vout) from=30u to=35u
-meas tran v_late avg v(vout) from=35u to=40u
+meas tran v_early avg v(vout) from=15u to=20u
+meas tran v_late avg v(vout) from=20u to=25u
 let settled = 0
 let settled = abs(v_late - v_early) lt 0.5e-3
 if settled

@@ -311,8 +311,8 @@ output short) are not built yet and stand in signoff/pending.
        datasheet`` named no command to run first.
      - high
      - Every target that simulates builds the netlists, the drawn and extracted core
-       and the model first; ``make typical`` runs the typical corner without the
-       mismatch rows; ``make datasheet`` names ``make test``; CI runs ``make typical``
+       and the model first; ``make typical`` runs the typical corner at VIN 2.5 V and
+       1 mA without the mismatch rows; ``make datasheet`` names ``make test``; CI runs ``make typical``
        on its clean clone before the tests.
      - .ci/run
      - ``make typical`` ran on the clean clone of the CI run of b182461 and passed its
