@@ -227,9 +227,10 @@ Review of the built specification
 ---------------------------------
 
 The built specification (commit da9286e, every configuration SIGNOFF PASS with the
-two-stage bandgap amplifier pending) was reviewed by running held-out benches on a
-copy and by reading the reference, its start-up and the README as a new user meets
-them. The findings below belong to the reference, the wake-up and the project's own
+two-stage bandgap amplifier pending) was reviewed on a copy with benches that CI does
+not run (supply dips, a second enable, load edges, line steps, an output short and
+further mismatch draws) and by reading the reference, its start-up and the README as a
+new user meets them. The findings below belong to the reference, the wake-up and the project's own
 commands. RV6, RV11, RV12 and RV15 (below the input range, the adaptive mode and the
 output short) are not built yet and stand in signoff/pending.
 

@@ -187,8 +187,8 @@ Two-stage amplifier with a low-gain first stage
    outputs rose until both cascodes conducted and the op of bg_loop at fast came to
    rest at VREF 2.94 V, so each side has its own tail and two diodes in series on
    each first-stage output limit how far it can rise (in bg_single_state's held
-   high-current state at fast the outputs still sat at 2.0 to 2.1 V and 0 V); cascodes of 3u/30u left the fold node at 0.15 V at slow and 85 C, with the
-   sinks in triode and the loop at 105 kHz, so they are 75 um2 at W/L 1/3; wider fold
+   high-current state at fast the outputs still sat at 2.0 to 2.1 V and 0 V); cascodes
+   of 3u/30u left the fold node at 0.15 V at slow and 85 C, with the sinks in triode and the loop at 105 kHz, so they are 75 um2 at W/L 1/3; wider fold
    sinks cut the offset but slowed the start-up at slow. The hot start-ups were run
    again instead of giving the first stage a PTAT share of its bias. The amplifier's
    offset sigma is 0.369 mV over 30 samples at tt (bg_mismatch, merged tree before
@@ -365,6 +365,20 @@ Second enable stopped at the enable edge
    within 0.05 us (3.407 and 4.255 us, 5.465 us loaded, 5.389 us at slow and 85 C,
    peak 0.6556 V at fast and -20 C).
 
+PSRR after the two-stage amplifier
+   VOUT's rejection of VIN at 10 kHz and 10 mA fell from 79.7 dB (CI run of 4587e08)
+   to 56.7 dB (CI run of b182461), still above the stretch row's 45 dB. ``signoff sim``
+   of psrr at tt on commit 4587e08 gave 79.73 dB, and the same tree with only
+   bandgap_amp.sch of today gave 56.74 dB (with only startup_bias.sch of today its
+   operating point did not converge within 8 min and the run was stopped), so the
+   amplifier carries the change. On commit 08570fa a copy of the deck that prints
+   more nodes gave, at 10 kHz: VOUT -56.7 dB, VREF -70.4 dB, the error amplifier's
+   reference input -69.0 dB, its tail -58.7 dB, the branch nodes na and nb -90.6 and
+   -81.3 dB, and the bandgap amplifier's bias line ib_bga -53.4 dB referred to VIN.
+   VOUT's rejection falls by 20 dB a decade from about 1 kHz, and twice VREF's ripple
+   does not account for it, so a second path through the error amplifier or its bias
+   is likely. That path has not been traced yet.
+
 Timestep too small in the line step with a wider cap
    With its time-step cap raised from 10 ns to 20, 30, 40 or 50 ns, line_step at tt with
    0.1 mA stopped in the VIN up-step, 0.14 to 0.16 us after the edge began, with
@@ -374,7 +388,13 @@ Timestep too small in the line step with a wider cap
    and the mirror gate moved smoothly with VIN. The case needs no mismatch and stops
    after about 35 s of one core, so it is a quick one for studying this failure. The
    cap stays at 10 ns, and the bench is shortened instead by holding each VIN level for
-   9 us rather than 19 us.
+   9 us rather than 19 us. On commit 08570fa the enables rise together, VIN steps at
+   16 us and each level is held 5 us (Run times, "Cheaper runs on commit 08570fa").
+   Before that, with VIN stepping at 21 us, a 50 ns cap over the whole run stopped the
+   same way 0.13 us into the up-step in five of the six runs at tt, slow and fast (slow
+   with 0.1 mA ran), and so did a 100 ns cap with a
+   1.5 MHz tone on an RC of its own from 19 us, which was meant to hold the step near
+   10 ns through the steps alone.
 
 Loop operating point lost at ff, -20 C, 3.3 V and 10 mA
    ``make crossings`` on commit c2ef676 (doc/crossings.rst) stopped the loop bench at
@@ -648,7 +668,7 @@ Draws with the two-stage bandgap amplifier
    again with the same commands on the merged tree before commit b182461 (seeds 1 to
    30 with ``signoff sim`` of dc at tt on the amplifier's own branch, which holds the
    same netlist, and ``--seed 2`` on main). The dc bench prints VOUT alone, and no
-   copy saving VREF was run this time, so the VREF columns stay empty.
+   copy saving VREF was run this time, so the table gives VOUT only.
 
    .. list-table::
       :header-rows: 1

@@ -149,3 +149,66 @@ the figure to hold against the 150 core-minutes that a 2-core machine allows, an
 core-seconds and the runs of bg_start, line_step and dc from about 6,500 to about 4,300
 (per-run times of the table above, times the runs in CI). It is listed in
 signoff/pending.
+
+Cheaper runs on commit 08570fa
+------------------------------
+
+The first per-bench view of that run came from its run folders: the wall time of each
+run (its deck written to its log's last line), summed by bench, with eight runs at once
+and other simulations beside them. line_step's 36 runs held the most (4,926 s, 143 s a
+run at slow), then dc (43 runs, 2,979 s), bg_start (69, 2,129 s), wake (6, 1,747 s),
+loop (14, 1,454 s) and bg_mismatch (30, 894 s); the model bench's reference run took
+about 2 min a corner. A line_step run at slow spent 37.5 of its 48.7 s in the power-up
+before the first VIN step (ngspice's analysis time at the stop before it), and VOUT
+had settled within 0.5 mV 13 us before that step. The benches were changed where the
+run's length, its step cap or an unneeded power-up set the cost, and every figure was
+compared with the previous run:
+
+- loop: the operating point from a first guess, the power-up only where that misses
+  (one of the 14 CI cases); every figure the same to the printed digit.
+- line_step: the enables rise together, VIN steps at 16 us instead of 30 us, and each
+  level is held 5 us instead of 9 us (VOUT is back within 0.3 mV at most 3.8 us after
+  an edge); the six corner runs and the 30 slow mismatch samples give the same figures
+  to the printed digit.
+- step (and the model bench's transistor step): the load steps at 21 us instead of
+  30 us and is held 10 us; undershoot 30.822, 28.812 and 34.388 mV at tt, slow and fast
+  against 30.831, 28.881 and 34.388 mV, and the model's agreement 2.97, 6.3 and 0.79%.
+- bg_mismatch, bg_single_state and bg_loop: a 20 ns cap instead of 10 ns; every figure
+  the same to the printed digit.
+- the model's reference run: a 20 ns cap instead of 5 ns; the model's agreement at tt
+  unchanged (2.98%).
+- vin_last: 25 us instead of 40 us; the same figures.
+- ``make typical``: dc, step and wake at tt, VIN 2.5 V and 1 mA alone (three runs
+  instead of eight), since CI runs the other cases again in ``make test``.
+
+The user time of the old and new decks, each set run by ``signoff sim`` with four runs
+at once on this machine (old: commit a580512, new: commit 08570fa, one set after the
+other while one other job ran two simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - old
+     - new
+   * - loop, 14 runs
+     - 625 s
+     - 271 s
+   * - line_step at tt, slow and fast, 6 runs
+     - 327 s
+     - 229 s
+   * - step at tt, slow and fast, 3 runs
+     - 156 s
+     - 135 s
+   * - bg_single_state and bg_loop, 12 runs
+     - 279 s
+     - 216 s
+   * - bg_mismatch at tt, 30 samples (four runs at once)
+     - 527 s
+     - 351 s
+
+Scaled to the runs in CI (36 line_step runs, the step deck six times with the model
+bench's) and with the five runs that ``make typical`` no longer makes (four dc runs at
+about 28 s and one wake run at about 132 s), these come to about 1,470 core-seconds
+(24 core-minutes) less. The model's reference runs and vin_last save more on top; their
+times were not measured.
