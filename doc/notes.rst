@@ -376,8 +376,13 @@ PSRR after the two-stage amplifier
    reference input -69.0 dB, its tail -58.7 dB, the branch nodes na and nb -90.6 and
    -81.3 dB, and the bandgap amplifier's bias line ib_bga -53.4 dB referred to VIN.
    VOUT's rejection falls by 20 dB a decade from about 1 kHz, and twice VREF's ripple
-   does not account for it, so a second path through the error amplifier or its bias
-   is likely. That path has not been traced yet.
+   does not account for it. The same copy on commit 4587e08 gave VREF -67.0 dB, the
+   reference input -68.0 dB, the tail -61.7 dB and the branch nodes -91.9 and -83.7 dB:
+   the reference was no quieter then, and twice its ripple at the error amplifier
+   (-62 dB) was well above the 79.7 dB seen at VOUT. A second path through the error
+   amplifier or its bias, of about the same size, cancelled the reference's share then
+   and no longer does with the two-stage amplifier's phase. That path has not been
+   traced yet, and the 79.7 dB was a cancellation rather than a margin.
 
 Timestep too small in the line step with a wider cap
    With its time-step cap raised from 10 ns to 20, 30, 40 or 50 ns, line_step at tt with
