@@ -41,7 +41,8 @@ SIM_INPUTS := netlist rtl $(OSDI) build/extracted/bandgap_core.sim.spice
 JOBS ?= $(shell nproc)
 
 typical: $(SIM_INPUTS)
-	$(SIM) dc step wake --corner tt --samples 0 --at vdd=2.5 --at iload=1m -j $(JOBS)
+	$(SIM) dc wake --corner tt --samples 0 --at vdd=2.5 --at iload=1m -j $(JOBS)
+	$(SIM) step --corner tt --samples 0 -j $(JOBS)
 
 corners: $(SIM_INPUTS)
 	$(SIM) dc loop step wake bg_start --corner tt,slow,fast --samples 0 -j $(JOBS)
