@@ -302,10 +302,13 @@ output short) are not built yet and stand in signoff/pending.
      - high
      - bg_start, line_step, dc, quiescent and step run shorter or with a wider
        time-step cap, the wake bench's clock goes straight into its bridge, and the
-       second enable is appended to the wake bench's own run (doc/timing.rst).
-     - doc/timing.rst
-     - not met: the CI run of b182461 took 2542 s and 193 core-minutes of user time, on
-       a machine that ran other simulations beside it; listed in signoff/pending
+       second enable is appended to the wake bench's own run (Run times).
+     - Run times
+     - the CI run of b182461 took 2542 s and 193 core-minutes of user time, on a
+       machine that ran other simulations beside it. After the loop's first guess, the
+       shorter line step and load step, 20 ns caps on the reference's own runs and a
+       smaller ``make typical``, the CI run of 6f5e278 took 1478 s and 126.7
+       core-minutes: met
    * - RV14
      - On a clean clone ``make typical`` stopped at once, because the extracted core
        and the model were not built, ``make corners`` had the same gap, and ``make

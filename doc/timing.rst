@@ -212,3 +212,20 @@ bench's) and with the five runs that ``make typical`` no longer makes (four dc r
 about 28 s and one wake run at about 132 s), these come to about 1,470 core-seconds
 (24 core-minutes) less. The model's reference runs and vin_last save more on top; their
 times were not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time
+   * - CI run of commit 6f5e278 (``time bash .ci/run`` on a clean clone, empty HOME;
+       the cheaper runs above)
+     - 1478 s in all (24.6 min), 126.7 core-minutes of user time; spec of rotlyn 1090 s,
+       its three faults 72 s
+
+During that run one other job ran up to two simulations at a time on the machine, against
+a ``make crossings`` call and up to five other runs during the CI run of b182461. The
+user time fell by 66 core-minutes, well beyond the 24 core-minutes that the measured
+bench savings explain, so most of the rest is the machine's load, which slows every
+run's own instructions as well. The run is within the 150 core-minutes that a 2-core
+machine allows and within CI's 30-minute aim. It was not repeated on 2 cores.

@@ -47,8 +47,8 @@ the design review in `doc/design_review.rst`.
 ## Results
 
 From `build/signoff/rotlyn/spec/table.md` and `build/signoff/rotlyn_crossed/spec/table.md`
-of the CI run of commit b182461 (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-26, 2542 s), printed with `python3 scripts/results_table.py build/signoff`, which
+of the CI run of commit 6f5e278 (`bash .ci/run` on a clean clone with an empty HOME,
+2026-12-26, 1478 s and 127 core-minutes of user time), printed with `python3 scripts/results_table.py build/signoff`, which
 adds the View column. All three configurations ended in SIGNOFF PASS: `signoff/rotlyn.toml`
 with 53 of 53 rows and its three planted faults caught, `signoff/rotlyn_crossed.toml`, and
 `signoff/bandgap_core.toml` with DRC, LVS and its layout fault. The bandgap core is
@@ -68,12 +68,12 @@ generated from the same run by `make datasheet` and carries the main curves.
 | regulation loop phase margin, 0 to 10 mA | at least 45 | 68.449 | deg | fast iload=0 | 68.449 | 81.885 | met on the schematic | core extracted, rest schematic |
 | bandgap amplifier loop phase margin | at least 45 | 57.746 | deg | slow | 57.746 | 68.771 | met on the schematic | core extracted, rest schematic |
 | bandgap enable to VREF within 1% of its final value | at most 6 | 4.256 | us | slow | 3.208 | 4.256 | met on the schematic | core extracted, rest schematic |
-| VOUT undershoot, load step 1 to 10 mA with 1 us edges | at most 200 | 34.388 | mV | fast | 28.881 | 34.388 | met on the schematic | core extracted, rest schematic |
+| VOUT undershoot, load step 1 to 10 mA with 1 us edges | at most 200 | 34.388 | mV | fast | 28.812 | 34.388 | met on the schematic | core extracted, rest schematic |
 | enable to VOUT within 2% of final with power-good high | at most 25 | 19.996 | us | slow iload=0 | 18.996 | 19.996 | met on the schematic | core extracted, rest schematic |
 | VOUT peak during wake-up | at most 1.3 | 1.2067 | V | slow iload=0 | 1.1971 | 1.2067 | met on the schematic | core extracted, rest schematic |
 | ground current at no load | at most 110 | 81.405 | uA | tt | 81.405 | 81.405 | met on the schematic | core extracted, rest schematic |
 | VIN current in full power-down | at most 1 | 0.085863 | uA | fast | 0.085863 | 0.085863 | met on the schematic | core extracted, rest schematic |
-| Verilog-A model undershoot against the transistors, same corner | at most 15 | 5.88 | % | slow | 0.75 | 5.88 | met on the schematic | model against transistors (core extracted) |
+| Verilog-A model undershoot against the transistors, same corner | at most 15 | 6.3 | % | slow | 0.79 | 6.3 | met on the schematic | model against transistors (core extracted) |
 | self-checking d_cosim bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL around the model |
 | Icarus reset test, unknown or wrong outputs | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
 | setup slack at the slow and fast corners | at least 0 | 98.785 | ns | tt | 98.785 | 98.785 | met | routed sequencer |
@@ -130,9 +130,9 @@ Kept cases of the PVT crossings (`doc/crossings.rst`), from `signoff/rotlyn_cros
 | VREF peak during the bandgap start-up, ss MOS with bcs passives and bipolars, -20 C, VIN 3.3 V | at most 0.75 | 0.6624 | V | ss_bcs_m20c_3v3 | 0.6624 | 0.6624 | met on the schematic | core extracted, rest schematic |
 
 One stretch row is missed: the two-stage bandgap amplifier's offset sigma (0.369 mV
-against 0.3 mV). It and the other open items (the plan's VOUT sigma target, CI's CPU
-time and the parts of the architecture not built yet) are listed in `signoff/pending`,
-which CI prints.
+against 0.3 mV). It and the other open items (the plan's VOUT sigma target and the
+parts of the architecture not built yet) are listed in `signoff/pending`, which CI
+prints.
 
 ## Area
 
