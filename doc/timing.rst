@@ -147,8 +147,8 @@ wall time is over the 30-minute aim by more than the benches explain. The user t
 the figure to hold against the 150 core-minutes that a 2-core machine allows, and at
 193 core-minutes it misses, although the wake bench's six runs fell from 1485 to 762
 core-seconds and the runs of bg_start, line_step and dc from about 6,500 to about 4,300
-(per-run times of the table above, times the runs in CI). It is listed in
-signoff/pending.
+(per-run times of the table above, times the runs in CI). It was listed in
+signoff/pending until the CI run of 6f5e278 below.
 
 Cheaper runs on commit 08570fa
 ------------------------------
